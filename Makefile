@@ -1,0 +1,40 @@
+# chaband build and checks
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := opamp cap_bank comparator dac_cell clocking bias
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists sim check test signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Netlist each leaf cell with the PDK's xschemrc
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem -N $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# Modulator at the typical corner
+sim: netlists
+	signoff sim signoff/chaband.toml modulator --corner tt --out build/signoff/sim
+
+test:
+	python3 -m pytest -v tests
+
+# Tests, then every sign-off configuration, then the open items
+check: netlists test
+	@status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

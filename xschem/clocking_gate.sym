@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -20 60 120 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
+L 4 -80 0 -60 0 {}
+T {vdd} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=vss dir=inout}
+L 4 -80 20 -60 20 {}
+T {vss} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=a dir=in}
+L 4 -80 40 -60 40 {}
+T {a} -55 34 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=b dir=in}
+L 4 -80 60 -60 60 {}
+T {b} -55 54 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=p dir=in}
+L 4 -80 80 -60 80 {}
+T {p} -55 74 0 0 0.15 0.15 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=n dir=in}
+L 4 -80 100 -60 100 {}
+T {n} -55 94 0 0 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=x dir=out}
+L 4 60 0 80 0 {}
+T {x} 55 -6 0 1 0.15 0.15 {}
+B 5 77.5 17.5 82.5 22.5 {name=y dir=out}
+L 4 60 20 80 20 {}
+T {y} 55 14 0 1 0.15 0.15 {}
+T {@symname} -40 130 0 0 0.2 0.2 {}
+T {@name} -40 -40 0 0 0.2 0.2 {}

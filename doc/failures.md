@@ -1,0 +1,37 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix that went into the design.
+
+## System
+
+- **Unit currents 8% high in the first block targets.** The in-band fundamental of a half-period pulse at fs/4 was taken with the sinc argument of a full-period pulse, which gave 0.416 instead of 0.45 per unit coefficient current. The blocks were first sized for HZ 33 uA, RZ 80 uA, direct 20 uA and a 0.264 V quantizer level, which puts the -6 dBFS tone at 0.84 level instead of 0.91. `chaband.coefficients.size_units` now derives 30.5 uA, 73.7 uA, 18.5 uA and 0.244 V, and `tests/test_coefficients.py` holds them.
+
+- **Resonator poles in the right half-plane on the whole chip.** With stand-in loads of 150 fF per virtual ground the resonator had Q of 120 to 230, but with the real DACs, bias and wiring it measured Q of -72 to -184 (negative damping) at tt. Capacitance on the virtual grounds adds Q enhancement through the op-amp's excess phase, as Cq does, and the DAC return sources (W = 4 um in every one of 136 cells) put about 400 fF there. The return sources are now 1 um wide, and Cq is two Miller-cap cells instead of three. A sweep of Cq on the whole chip at code 13 gave Q of -184, 122, 46 and 28 for three, two, one and no cells.
+- **Latches metastable in the tuning search.** ngspice's Newton iteration fails on the op-amp and falls back to gmin stepping, which ignores nodesets, so every register and SR latch node settled near 0.73 V, between the rails. 100 nA tip currents were not enough either. The testbench now holds each latch node at its rail through 10 kOhm bench switches that open 10 ps into a transient, and the rail check of the search still stops the deck if any node is between the rails.
+- **Tuning search of 7 minutes.** Each alterparam and reset starts the operating point from scratch, and the first version swept every code twice. The search sets the pins with alter and takes one AC sweep a code, with a parabola through the three points around the peak.
+- **Modulator run of about 47 minutes.** A 20 ps maximum step over 560 periods gave 13,000 points for every 40 periods at 23 ms each. With a 500 ps maximum step, ngspice still resolves the clock edges by its own step control, and the first 38 decisions of a 40-period run were identical for maximum steps of 20, 50, 100, 250 and 500 ps.
+- **Tuning sweep too narrow at the corners.** The search swept 28 to 55 MHz, and code 31 at ss_cold and code 0 at ff_hot peak outside it, which gave a false peak at the edge and a false Q near zero. The sweep covers 24 to 64 MHz.
+
+## DACs and bias
+
+- **m on a parent instance did not scale a fixed-width resistor.** The res_high_po_0p69 wrapper ignores m, so a multiplied unit kept one resistor and its current did not scale. The cells use the generic res_high_po with W, where m works.
+- **Cascode bias out of the feeding mirror's range.** A regular-Vt cascode put vcn at 1.33 V and drove the degenerated PMOS copy that feeds it into triode. The cascode and its diode are lvt, fed from a mirror with lighter degeneration.
+- **No headroom under the return replicas at ss_cold.** vbp falls to 0.36 to 0.44 V there, and a degenerated copy of the DAC sink does not fit below it. Plain iref mirrors sink the replica diodes, and a PMOS mirror feeds the DAC replicas.
+- **Regular-Vt steering switch acted as a follower at ss_cold.** With its gate at 1.71 V it held the cascode drain at 0.70 V, leaving the cascode 0.07 V. The steering switches are lvt.
+- **Start-up sense device stayed on at ss_cold.** A regular-Vt sense transistor did not pull its node low at a 0.66 V gate, so the kick stayed on and shifted ibop. The sense device is lvt, W 2 um, L 1 um.
+- **DAC bias settled in 2.47 us.** A 25 kOhm and 5 pF filter on vbn, charged by a slew-limited 10 uA replica, set the time. The series resistor is gone, the replica runs at 20 uA and the capacitor is 1 pF.
+- **Direct DAC out of range at the summer nodes.** With 0.45 V of degeneration there is no headroom over the 0.65 to 1.15 V of sp and sn. The direct cells run at half current on their own bias nodes.
+- **DAC noise over budget at 0.3 V of degeneration** (34.5 nV/rtHz). The sinks and the returns both drop 0.45 V across their resistors.
+
+## Resonator core
+
+- **PMOS second stage with low gain.** Its output conductance gave a DC gain of 45 dB and a large first-stage output capacitance. The second stage is NMOS with lvt PMOS current sources.
+- **Loop-gain plateau at the resonance.** At about 400 MHz of GBW the loop gain above the resonance sat near 1, so the highest unity crossing fell on the resonance itself, with about 5 degrees of phase margin. GBW is about 730 MHz at 40 MHz.
+- **Q read from the -3 dB width passed right-half-plane poles.** A duplicate .param in a trial deck overrode the swept Cq, and the width reported Q = 9 for poles in the right half-plane. The resonator testbench takes Q with its sign from the phase slope at the peak.
+- **CMFB phase margin of 21 to 45 degrees**, worst at ff_hot, from the CMFB diode-node pole, the sense-node pole and a positive common-mode loop through the network and the input pair's tail. The CMFB pair is smaller, a one-third lead divider goes to vcm, and the nulling resistor is 980 Ohm instead of 738 Ohm. The margin is now 64 to 78 degrees.
+- **CMFB tail in triode at 100 uA a side**, which put the output common mode at 1.24 V. The pair runs at 50 uA a side.
+- **Bank switches with their body at vss.** The body effect at a 0.9 V source gave 16.4 kOhm um of on-resistance at ss_cold. The body is tied to the virtual ground (4.4 kOhm um), which needs an isolated p-well in the layout.
+- **Floating bank nodes.** gmin pulled the off nodes to 0 to 0.26 V, and leakers to vcm with a resistance near 1/(omega C) made Q 6 to 10. A weak PMOS across each off capacitor holds its bottom node at the top plate's DC level.
+- **Off-switch overlap capacitance on mp.** It made Q depend on the code. Small NMOS dummies on the top plate add channel capacitance only while their bit is on.
+- **Slices through a series t4 switch.** The slice switch's channel loaded mp (Q 31 to 45). Each slice has its own switch gated by its bit and t4.
+- **Slow DC sweep under ngspice's HSPICE compatibility mode.** The op-amp deck's DC sweep took 93 s (190,000 iterations). The output swing is taken from operating points instead.
