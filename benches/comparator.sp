@@ -70,7 +70,9 @@ let n = 0
 let i = 0
 let i0 = 0
 let took = 0
-let wrong = 0
+let right = 0
+let previous = 0
+let window = 0
 let swing = 0
 let before = 0
 let tclk = 0
@@ -81,6 +83,7 @@ let above = 0
 let below = 0
 
 * find each threshold by bisection on a static input, 11 steps over +-40 mV at sp - sn
+* each step runs six periods and takes the last decision, so the hold capacitors and ladder settle
 echo "bisecting the four thresholds"
 foreach k 0 1 2 3
   let low = (nominal[$k] - 0.04)/gain
@@ -91,11 +94,11 @@ foreach k 0 1 2 3
     let halfmid = mid/2
     alter @Vp[pulse] = [ $&halfmid $&halfmid 0 50p 50p 6.25n 12.5n ]
     alter @Vn[pulse] = [ $&halfmid $&halfmid 0 50p 50p 6.25n 12.5n ]
-    tran 10p 17.6n 0 10p
+    tran 10p 36.3n 0 10p
     linearize v(vdd) v(sp) v(sn) v(vop) v(von) v(q$k)
     let vsup = v(vdd)[0]
     let last = length(time) - 1
-    let sample = floor((tzero + 2*tper - 50e-12)/(time[1] - time[0]))
+    let sample = floor((tzero + 5*tper - 50e-12)/(time[1] - time[0]))
     if v(q$k)[last] gt vsup/2
       let high = mid
     else
@@ -112,21 +115,23 @@ foreach k 0 1 2 3
 end
 
 * alternate 1 mV above and below each threshold, changing the input in the reset phase
-* the input is above the threshold at odd edges, and edges 3 to 8 are timed
+* the input is above the threshold at odd edges, edge 3 settles and edges 4 to 9 are checked and timed
 echo "timing decisions at 1 mV overdrive"
 foreach k 0 1 2 3
   let above = (trips[$k] + 0.001/gains[$k])/2
   let below = (trips[$k] - 0.001/gains[$k])/2
   alter @Vp[pulse] = [ $&below $&above 6.6n 50p 50p 6.2n 12.5n ]
   alter @Vn[pulse] = [ $&below $&above 6.6n 50p 50p 6.2n 12.5n ]
-  tran 2p 60n 0 5p
+  tran 2p 66.3n 0 5p
   linearize v(vdd) v(ck) v(sp) v(sn) v(q$k) i(vdd)
   let dt = time[1] - time[0]
   let vsup = v(vdd)[0]
   let half = vsup/2
   let diff = v(sp) - v(sn)
+  let window = floor(3e-9/dt)
   let n = 3
-  while n lt 9
+  let previous = 0
+  while n lt 10
     let i = floor((tzero + n*tper - 0.2*tper)/dt)
     let y = v(ck) - half
     while (y[i]*y[i+1]) gt 0
@@ -135,26 +140,32 @@ foreach k 0 1 2 3
     let tclk = time[i] - y[i]/(y[i+1] - y[i])*dt
     let i0 = i
     let y = v(q$k) - half
-    let i = i0
-    while ((y[i]*y[i+1]) gt 0) & (i lt i0 + floor(3e-9/dt))
-      let i = i + 1
+    let right = (y[i0 + window] gt 0) eq (n - 2*floor(n/2))
+    if n gt 3
+      let bad = bad + (1 - right)
     end
-    let wrong = (y[i0 + floor(3e-9/dt)] gt 0) ne (n - 2*floor(n/2))
-    let bad = bad + wrong + (i ge i0 + floor(3e-9/dt))
-    let took = time[i] - y[i]/(y[i+1] - y[i])*dt - tclk
-    if took gt resolve
-      let resolve = took
+    if (n gt 3) & right & previous
+      let i = i0
+      while ((y[i]*y[i+1]) gt 0) & (i lt i0 + window)
+        let i = i + 1
+      end
+      let bad = bad + (i ge i0 + window)
+      let took = time[i] - y[i]/(y[i+1] - y[i])*dt - tclk
+      if took gt resolve
+        let resolve = took
+      end
     end
+    let previous = right
     let before = diff[i0 - floor(0.1e-9/dt)]
-    let span = diff[i0, i0 + floor(3e-9/dt)]
+    let span = diff[i0, i0 + window]
     let swing = vecmax(abs(span - before))
     if swing gt kick
       let kick = swing
     end
     let n = n + 1
   end
-  let ia = floor((tzero + 3*tper)/dt)
-  let ib = floor((tzero + 9*tper)/dt)
+  let ia = floor((tzero + 4*tper)/dt)
+  let ib = floor((tzero + 10*tper)/dt)
   let power = power + (-mean(i(vdd)[ia,ib])*vsup)/4
 end
 

@@ -18,7 +18,9 @@ XRt1 ref1 ref0 vss sky130_fd_pr__res_high_po_0p35 L=5.665 mult=1 m=1
 * 35.1 kOhm puts ref0 at 0.702 V, so the ladder sits at the 0.9 V common mode of the summer
 XRt0 ref0 vss vss sky130_fd_pr__res_high_po_0p35 L=34.31 mult=1 m=1
 
-* ladder decoupling, about 1 pF each, holds the thresholds against comparator kickback
+* ladder decoupling, about 1 pF each
+* The top of the ladder sees 55 kOhm, so the hold switches of two comparators would otherwise
+* leave a ripple of a few mV on it at the next sampling edge.
 XCt3 ibq vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 XCt2 ref2 vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 XCt1 ref1 vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1

@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 20 1070 0 0 {name=l1 lab=inp}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l2 lab=tgn}
 C {devices/lab_pin.sym} 20 1130 0 0 {name=l3 lab=hp}
 C {devices/lab_pin.sym} 20 1100 0 0 {name=l4 lab=vss}
-T {lvt pass gate, a standard one is nearly off at 0.9 V at ss and -40 C} 45 1055 0 0 0.2 0.2 {}
+T {lvt pass gates, 1 um, settle the hold node within the low phase at ss_cold, where standard ones are nearly off at 0.9 V} 45 1055 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1250 0 0 {name=M41 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 1220 0 0 {name=l5 lab=inp}
 C {devices/lab_pin.sym} -20 1250 0 0 {name=l6 lab=tgp}
@@ -30,7 +30,7 @@ T {tracks while ck and ckd are low} 45 1205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 150 1200 0 0 {name=C1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 150 1170 0 0 {name=l9 lab=hp}
 C {devices/lab_pin.sym} 150 1230 0 0 {name=l10 lab=vss}
-T {equal hold caps, so kickback moves signal and threshold alike} 175 1155 0 0 0.2 0.2 {}
+T {20 fF on every input, equal so that kickback moves signal and threshold alike} 175 1155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1100 0 0 {name=M43 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 1070 0 0 {name=l11 lab=refn}
 C {devices/lab_pin.sym} 280 1100 0 0 {name=l12 lab=tgn}
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} -180 -630 0 0 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} -220 -600 0 0 {name=l42 lab=ckb}
 C {devices/lab_pin.sym} -180 -570 0 0 {name=l43 lab=ck2}
 C {devices/lab_pin.sym} -180 -600 0 0 {name=l44 lab=vdd}
-T {input stage fires four inverters after ck, once the hold switches are open} -155 -645 0 0 0.2 0.2 {}
+T {minimum inverters, the input stage fires four of them after ck, once the hold switches are open} -155 -645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -450 0 0 {name=M38 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -180 -480 0 0 {name=l45 lab=ck2}
 C {devices/lab_pin.sym} -220 -450 0 0 {name=l46 lab=ckb}
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 320 670 0 0 {name=l97 lab=tail}
 C {devices/lab_pin.sym} 280 700 0 0 {name=l98 lab=ckd}
 C {devices/lab_pin.sym} 320 730 0 0 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 320 700 0 0 {name=l100 lab=vss}
-T {input tail, small so that the drains integrate long enough for gain} 345 655 0 0 0.2 0.2 {}
+T {input tail, 2 um, small so that the drains integrate long enough for gain} 345 655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M2 L=0.4 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l101 lab=dl}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l102 lab=hp}
@@ -176,7 +176,7 @@ C {devices/lab_pin.sym} -180 270 0 0 {name=l117 lab=vdd}
 C {devices/lab_pin.sym} -220 300 0 0 {name=l118 lab=ckd}
 C {devices/lab_pin.sym} -180 330 0 0 {name=l119 lab=dl}
 C {devices/lab_pin.sym} -180 300 0 0 {name=l120 lab=vdd}
-T {precharge while ckd is low} -155 255 0 0 0.2 0.2 {}
+T {precharge while ckd is low, 1 um is ample for a half period} -155 255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l121 lab=vdd}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l122 lab=ckd}
@@ -187,7 +187,7 @@ C {devices/lab_pin.sym} 320 -330 0 0 {name=l125 lab=vdd}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l126 lab=ckdb}
 C {devices/lab_pin.sym} 320 -270 0 0 {name=l127 lab=lt}
 C {devices/lab_pin.sym} 320 -300 0 0 {name=l128 lab=vdd}
-T {latch tail switch, on while ckd is high} 345 -345 0 0 0.2 0.2 {}
+T {latch tail switch, on while ckd is high, as wide as the latch PMOS} 345 -345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -100 0 0 {name=M9 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 120 -130 0 0 {name=l129 lab=lt}
 C {devices/lab_pin.sym} 80 -100 0 0 {name=l130 lab=outr}
@@ -237,7 +237,7 @@ C {devices/lab_pin.sym} 1120 70 0 0 {name=l161 lab=vdd}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l162 lab=outl}
 C {devices/lab_pin.sym} 1120 130 0 0 {name=l163 lab=setb}
 C {devices/lab_pin.sym} 1120 100 0 0 {name=l164 lab=vdd}
-T {inverters give the latch nodes equal loads whatever the SR state} 1145 55 0 0 0.2 0.2 {}
+T {inverters give the latch nodes equal loads whatever the SR state, minimum size} 1145 55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=M18 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 270 0 0 {name=l165 lab=setb}
 C {devices/lab_pin.sym} 1080 300 0 0 {name=l166 lab=outl}
@@ -258,7 +258,7 @@ C {devices/lab_pin.sym} 1620 70 0 0 {name=l177 lab=vdd}
 C {devices/lab_pin.sym} 1580 100 0 0 {name=l178 lab=setb}
 C {devices/lab_pin.sym} 1620 130 0 0 {name=l179 lab=q}
 C {devices/lab_pin.sym} 1620 100 0 0 {name=l180 lab=vdd}
-T {NAND SR latch holds q through reset} 1645 55 0 0 0.2 0.2 {}
+T {NAND SR latch holds q through reset, 1 um drives the clocking inputs} 1645 55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1820 70 0 0 {name=l181 lab=vdd}
 C {devices/lab_pin.sym} 1780 100 0 0 {name=l182 lab=qb}
