@@ -33,7 +33,31 @@ The loop is second order with the noise transfer function 1 + z^-2. One fully di
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet) and was made by `make check` on a clean clone on 2026-12-19, the same run as CI's. ngspice has no noise in transient, so the SNDR covers quantization and distortion only, and the noise figure is a `.noise` estimate with the clock held.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Resonator centre error after tuning | within 1% | +0.42% (code 12) | -0.68% (code 0) | +0.40% (code 28) | met |
+| Op-amp phase margin in the resonator | at least 55 deg | 96.4 | 100.3 | 91.9 | met |
+| CMFB phase margin | at least 50 deg | 70.2 | 79.1 | 62.7 | met |
+| Bias start-up, worst of 10 ns, 1 us, 100 us ramps | at most 2 us | 0.55 us | 0.60 us | 0.50 us | met |
+| Input-referred noise, 39 to 41 MHz | at most 45 nV/rtHz | 43.1 | 38.6 | 44.8 | met |
+| Transistor SNDR, -6 dBFS, 512 points | at least 40 dB at tt | 37.3 dB | | | open |
+| Transistor SNDR at every corner | at least 36 dB | 37.3 dB | 26.2 dB | 35.8 dB | open |
+| Transistor SNDR, four mismatch samples at tt | at least 36 dB | 29.5 to 38.7 dB | | | open |
+| Supply power while converting | at most 15 mW at tt | 6.08 mW | 4.39 mW | 8.52 mW | met |
+| Model SNDR, agreement, output logic | | | | | not built |
+
+The project's own rows from the second plan review:
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Op-amp output common mode after a supply ramp | within 50 mV | +13.4 mV | +19.7 mV | -35.0 mV | met |
+| Largest step between neighbouring codes | at most 2% | 1.77% | 3.58% | 1.75% | open |
+| Signed resonator Q at codes 0, 16, 31 | above 0 | 179, 97, 136 | 45, 42, 45 | -589, 238, 739 | open at ff_hot code 0 |
+| Signed resonator Q at the chosen code | above 0 | 119 | 45 | 300 | met |
+
+Each modulator run of 560 periods took 24 to 26 minutes of one core, with seven of them sharing eight cores. The resonator testbench, with its 32-code search, took 3 to 4 minutes. The open rows and their reasons are listed in `signoff/pending`, and `doc/failures.md` records what was tried on the SNDR.
 
 ## Tools
 
@@ -57,4 +81,4 @@ chaband needs the machine's `signoff` command, ngspice, xschem and the sky130A P
 | `chaband/` | Python: spectrum, coefficient solve, loop, tuning pick, ngspice reader, modulator post-processing |
 | `tests/` | pytest tests of the Python code, with their inputs in `tests/cases/` |
 | `signoff/` | The sign-off configuration, the locked limits and the open items |
-| `doc/` | Design review, design failures |
+| `doc/` | Design review (`design_review.rst`) and design failures (`failures.md`) |
