@@ -23,7 +23,7 @@ Plan review
    * - 2
      - With full scale at two levels, the -6 dBFS tone peaks at exactly one level, where the ideal loop is most tonal (45 to 52 dB).
      - serious
-     - Full scale is 1.82 levels, so the test tone sits at 0.91 level.
+     - Full scale is 1.82 levels, so the test tone sits at 0.91 level. The first-cut blocks are sized 8% high (see the design failures), so the transistor testbench still puts the tone at 0.84 level.
      - ``tests/test_loop.py`` runs the ideal loop at 0.91 and 1.0 level over four start phases. The model's SNDR row comes later.
    * - 3
      - The HZ and RZ units carry about 3.8 times the peak input current, so their noise (37 to 58 nV/rtHz) breaks a 45 nV/rtHz total.

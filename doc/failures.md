@@ -4,10 +4,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 ## System
 
-- **Unit currents 8% high in the first block targets.** The in-band fundamental of a half-period pulse at fs/4 was taken with the sinc argument of a full-period pulse, which gave 0.416 instead of 0.45 per unit coefficient current. The blocks were first sized for HZ 33 uA, RZ 80 uA, direct 20 uA and a 0.264 V quantizer level, which puts the -6 dBFS tone at 0.84 level instead of 0.91. `chaband.coefficients.size_units` now derives 30.5 uA, 73.7 uA, 18.5 uA and 0.244 V, and `tests/test_coefficients.py` holds them.
-
+- **Unit currents 8% high in the first block targets.** The in-band fundamental of a half-period pulse at fs/4 was taken with the sinc argument of a full-period pulse, which gave 0.416 instead of 0.45 per unit coefficient current. The blocks were first sized for HZ 33 uA, RZ 80 uA, direct 20 uA and a 0.264 V quantizer level, which puts the -6 dBFS tone at 0.84 level instead of 0.91. `chaband.coefficients.size_units` now derives 30.5 uA, 73.7 uA, 18.5 uA and 0.244 V, and `tests/test_coefficients.py` holds them. The blocks still carry the first targets, so the test tone sits at 0.84 level (full scale of 1.68 levels). Scaling the DAC reference and the threshold ladder by 0.92 is not done yet.
 - **Resonator poles in the right half-plane on the whole chip.** With stand-in loads of 150 fF per virtual ground the resonator had Q of 120 to 230, but with the real DACs, bias and wiring it measured Q of -72 to -184 (negative damping) at tt. Capacitance on the virtual grounds adds Q enhancement through the op-amp's excess phase, as Cq does, and the DAC return sources (W = 4 um in every one of 136 cells) put about 400 fF there. The return sources are now 1 um wide, and Cq is two Miller-cap cells instead of three. A sweep of Cq on the whole chip at code 13 gave Q of -184, 122, 46 and 28 for three, two, one and no cells.
 - **Modulator SNDR below 40 dB at tt (open).** The first whole-chip runs gave 37.8 dB (resonator with negative damping), 35.0 dB (damping fixed, the committed design), 36.5 dB and 34.4 dB (op-amp bias raised to 30 and 40 uA, not kept). The resonator alone is linear and matches its AC response: a kick with the clock held rang down with Q = 122, the same as AC. With the loop running, the codes carry a slowly wandering offset of up to 1.5 levels, the resonator outputs swing 0.35 to 1.48 V (about 0.55 V a side, where the op-amp's gain has fallen to about 70%), and the virtual grounds step by up to 100 mV at the DAC edges. A fit of the quantizer input to the codes gave a loop response rotated and damped against the ideal 1 + z^-2 loop. The cause is not settled. The next step is the plan's own: fit the simulated resonator, op-amp delay included, derive the DAC coefficients from it by the continuous-to-discrete solve, and reduce the resonator swing.
+- **Newton iteration fails on the op-amp (open).** The operating point of the whole chip never converges by Newton iteration alone, and each analysis falls back to gmin stepping. The op-amp with resistive feedback fails alone, while the bias cell and the quantizer, clocking and DACs together converge at once. In the sign-off run the noise testbench's operating point fell back further, to ngspice's transient method, at tt and ss_cold, which signoff notes. Its latch nodes are held by the testbench switches, so the code is right, but the figure rests on that fallback until the cause is found.
 - **Latches metastable in the tuning search.** ngspice's Newton iteration fails on the op-amp and falls back to gmin stepping, which ignores nodesets, so every register and SR latch node settled near 0.73 V, between the rails. 100 nA tip currents were not enough either. The testbench now holds each latch node at its rail through 10 kOhm bench switches that open 10 ps into a transient, and the rail check of the search still stops the deck if any node is between the rails.
 - **Tuning search of 7 minutes.** Each alterparam and reset starts the operating point from scratch, and the first version swept every code twice. The search sets the pins with alter and takes one AC sweep a code, with a parabola through the three points around the peak.
 - **Modulator run of about 47 minutes.** A 20 ps maximum step over 560 periods gave 13,000 points for every 40 periods at 23 ms each. With a 500 ps maximum step, ngspice still resolves the clock edges by its own step control, and the first 38 decisions of a 40-period run were identical for maximum steps of 20, 50, 100, 250 and 500 ps.
