@@ -36,3 +36,14 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Off-switch overlap capacitance on mp.** It made Q depend on the code. Small NMOS dummies on the top plate add channel capacitance only while their bit is on.
 - **Slices through a series t4 switch.** The slice switch's channel loaded mp (Q 31 to 45). Each slice has its own switch gated by its bit and t4.
 - **Slow DC sweep under ngspice's HSPICE compatibility mode.** The op-amp deck's DC sweep took 93 s (190,000 iterations). The output swing is taken from operating points instead.
+
+## Quantizer and clocking
+
+- **StrongARM hysteresis of 5 to 10 mV.** The latch drove a NAND SR latch directly, whose gate load depends on its state. Inverters now sit between the latch and the SR latch.
+- **Thresholds pulled by input channel charge.** With 16 input gates on the shared summer and ladder, the +132 mV threshold moved to +230 mV. A double-tail latch and charge-cancelling dummies did not cure it. Each comparator input has its own track-and-hold with equal capacitors on the signal and threshold sides.
+- **Standard-Vt pass gates too weak at ss_cold.** At 1.71 V and -40 C they were nearly off at 0.9 V and the hold nodes kept several mV of memory. The pass gates are lvt.
+- **Hold reconnect disturbing the ladder.** The switches reconnected while the input devices were still on and dumped charge into the 55 kOhm ladder top (about 3 mV of threshold error). NOR(ck, ckd) closes them after the input stage resets, and each ladder node has 1 pF.
+- **Latch offset of 19 mV** with 1 um latch devices. They are 4 um wide, giving about 8 mV for a lone comparator.
+- **Unit skew of 61 ps in the clocking cell.** The register's slave nodes rose slower than they fell and the NOR and NAND paths were unequal. Wider pass-gate PMOS, cross-coupled pairs on the complementary outputs and tuned P/N ratios bring it to 13 ps or less.
+- **Comparator offset sigma 14.1 mV against a 13 mV target (open).** 32 mismatch samples of the four comparators inside the quantizer gave 14.1 mV, against 6 to 8 mV for a lone comparator, and larger input pairs (8/0.4) gave 13.7 mV. The extra comes from the quantizer surroundings and is not explained yet.
+- **Poly resistors do not vary with the mismatch seed.** An operating point of the quantizer under the tt mismatch models gave identical ladder voltages for seeds 1 to 8, so the mismatch rows carry no resistor mismatch (Rin, summer, ladder, DAC degeneration).
