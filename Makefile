@@ -6,23 +6,31 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sim check test signoff clean
+.PHONY: all tools packages netlists sim check test signoff clean
 
 all: netlists
 
-netlists: $(NETLISTS)
+# Stop early, with a message, when a tool or the PDK is missing
+tools:
+	@scripts/tools.sh
+
+packages:
+	@echo "installing the Python packages of requirements.txt"
+	@python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+netlists: tools $(NETLISTS)
 
 # Netlist each leaf cell with the PDK's xschemrc
-build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | tools
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 # Modulator at the typical corner
-sim: netlists
-	signoff sim signoff/chaband.toml modulator --corner tt --out build/signoff/sim
+sim: packages netlists
+	@scripts/sim.sh
 
-test:
+test: packages
 	python3 -m pytest -v tests
 
 # Tests, then every sign-off configuration, then the open items

@@ -46,4 +46,4 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Latch offset of 19 mV** with 1 um latch devices. They are 4 um wide, giving about 8 mV for a lone comparator.
 - **Unit skew of 61 ps in the clocking cell.** The register's slave nodes rose slower than they fell and the NOR and NAND paths were unequal. Wider pass-gate PMOS, cross-coupled pairs on the complementary outputs and tuned P/N ratios bring it to 13 ps or less.
 - **Comparator offset sigma 14.1 mV against a 13 mV target (open).** 32 mismatch samples of the four comparators inside the quantizer gave 14.1 mV, against 6 to 8 mV for a lone comparator, and larger input pairs (8/0.4) gave 13.7 mV. The extra comes from the quantizer surroundings and is not explained yet.
-- **Poly resistors do not vary with the mismatch seed.** An operating point of the quantizer under the tt mismatch models gave identical ladder voltages for seeds 1 to 8, so the mismatch rows carry no resistor mismatch (Rin, summer, ladder, DAC degeneration).
+- **Poly resistors taken as fixed under mismatch (wrong reading).** An operating point of the quantizer gave identical ladder voltages for seeds 1 to 8, and the entry concluded that the mismatch rows carry no resistor mismatch. How that run loaded the models is not recorded. A deck that calls the kit's sky130.lib.spice directly gives exactly that result, because its res_high_po model is silent and does not vary with the seed. Under the kit's combined models, which `signoff sim` and `signoff run` load, res_high_po makes thermal noise in .noise and varies with the mismatch seed, so the mismatch rows do carry the mismatch of Rin, the summer, the ladder and the DAC degeneration. Noise and mismatch are judged only through signoff.
