@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tools packages netlists sim check test signoff clean
+.PHONY: all tools packages netlists sim check test signoff crossed clean
 
 all: netlists
 
@@ -46,3 +46,7 @@ check: netlists test
 
 clean:
 	rm -rf build
+
+# Shortest bench of each block at the crossed corners, outside CI
+crossed: packages netlists
+	@scripts/crossed.sh
