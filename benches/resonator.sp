@@ -15,6 +15,14 @@ Rclk clk_source clk 50
 .include trim.inc
 
 .control
+* Peak of every code
+let code_index = 0
+while code_index < 32
+  let code_peak_mhz = trim_peaks[code_index]/1e6
+  echo "code $&code_index peaks at $&code_peak_mhz MHz"
+  let code_index = code_index + 1
+end
+
 * Step from the chosen code to its neighbours
 let step_pct = 0
 if trim_code > 0
@@ -67,12 +75,16 @@ end
 
 let code = trim_code
 let centre_error_pct = 100*(res_peak[3]/40meg - 1)
+let centre_code0_mhz = trim_peaks[0]/1e6
+let centre_code31_mhz = trim_peaks[31]/1e6
 let q_code0 = res_q[0]
 let q_code16 = res_q[1]
 let q_code31 = res_q[2]
 let q_chosen = res_q[3]
 print code
 print centre_error_pct
+print centre_code0_mhz
+print centre_code31_mhz
 print step_pct
 print step_max_pct
 print q_code0

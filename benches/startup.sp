@@ -1,5 +1,8 @@
 Bias start-up after supply ramps and a dip
 
+.include ../spice/core.spice
+.include ../spice/resonator.spice
+.include ../spice/quantizer.spice
 .include ../spice/dac.spice
 .include host_iref.spice
 
@@ -16,21 +19,31 @@ Vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd} {tdip} {vdd} {tdip+10n} 0.5 {tback} 0.5
 Xiref vdd iref host_iref
 Xbias vdd 0 iref ibop ibq vbn vcn vbp vbnd vcnd vbpd bias
 
-* Op-amp ibias pin, an lvt diode
-Vsense_ibop ibop ibop_diode 0
-XMop ibop_diode ibop_diode 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+* Common mode and input from 50 Ohm, clock held low
+Vcm vcm_source 0 0.9
+Rcm vcm_source vcm 50
+Rinp vcm_source inp 50
+Rinn vcm_source inn 50
+Vclk clk_source 0 0
+Rclk clk_source ck 50
 
-* Threshold network, 45 k to vss
+* Op-amp bias mirror, inside the resonator it biases, at code 12
+Vsense_ibop ibop ibop_load 0
+Xres vdd 0 inp inn vip vin vop von vcm ibop_load 0 0 vdd vdd 0 resonator
+
+* Threshold ladder with its capacitors and the four comparators
 Vsense_ibq ibq ibq_load 0
-XRq ibq_load 0 0 sky130_fd_pr__res_high_po W=0.69 L=95 m=1
+Xquantizer vdd 0 ck vop von sp sn ibq_load q0 q1 q2 q3 qb0 qb1 qb2 qb3 quantizer
 
-* DAC with every main sink on vip and every direct sink on sn, so that vin and sp
-* carry only return current and each bias output can be read alone
-Vvip vip 0 0.9
-Vvin vin 0 0.9
-Vsp sp 0 0.9
-Vsn sn 0 0.9
-Xdac vdd 0 vip vin sp sn vdd vdd vdd vdd 0 0 0 0 0 0 0 0 vdd vdd vdd vdd
+* DACs into the resonator's virtual grounds and the summing nodes, through
+* ammeters. The HZ units sink from vip, the RZ units from vin and the direct
+* units from sn, so each ammeter carries a large net current. The resonator
+* outputs move by about 0.4 V a side, inside the op-amp's range.
+Vm_vip dac_vip vip 0
+Vm_vin dac_vin vin 0
+Vm_sp dac_sp sp 0
+Vm_sn dac_sn sn 0
+Xdac vdd 0 dac_vip dac_vin dac_sp dac_sn vdd vdd vdd vdd 0 0 0 0 vdd vdd vdd vdd 0 0 0 0
 + vdd vdd vdd vdd 0 0 0 0 vbn vcn vbp vbnd vcnd vbpd dac
 
 * Start the constant-gm loop for the reference operating point
@@ -43,30 +56,35 @@ echo "running the forced-start operating point"
 op
 let ref_ibop = i(vsense_ibop)
 let ref_ibq = i(vsense_ibq)
-let ref_sink = i(vvin) - i(vvip)
-let ref_return = i(vvin)
-let ref_dsink = i(vsp) - i(vsn)
-let ref_dreturn = i(vsp)
+let ref_vip = i(vm_vip)
+let ref_vin = i(vm_vin)
+let ref_sp = i(vm_sp)
+let ref_sn = i(vm_sn)
 let i_ibop_ua = ref_ibop * 1e6
 let i_ibq_ua = ref_ibq * 1e6
-let i_sink_ua = ref_sink * 1e6
-let i_direct_sink_ua = ref_dsink * 1e6
-print i_ibop_ua i_ibq_ua i_sink_ua i_direct_sink_ua
+let i_dac_vip_ua = ref_vip * 1e6
+let i_dac_vin_ua = ref_vin * 1e6
+let i_dac_sp_ua = ref_sp * 1e6
+let i_dac_sn_ua = ref_sn * 1e6
+print i_ibop_ua i_ibq_ua i_dac_vip_ua i_dac_vin_ua i_dac_sp_ua i_dac_sn_ua
 
 echo "running the supply ramps"
+save vdd i(vsense_ibop) i(vsense_ibq) i(vm_vip) i(vm_vin) i(vm_sp) i(vm_sn)
 run
 
 * Flag every sample where any output is outside 2% of its reference
 let bad = abs(i(vsense_ibop) / op1.ref_ibop - 1) gt 0.02
 let bad = bad or (abs(i(vsense_ibq) / op1.ref_ibq - 1) gt 0.02)
-let bad = bad or (abs((i(vvin) - i(vvip)) / op1.ref_sink - 1) gt 0.02)
-let bad = bad or (abs(i(vvin) / op1.ref_return - 1) gt 0.02)
-let bad = bad or (abs((i(vsp) - i(vsn)) / op1.ref_dsink - 1) gt 0.02)
-let bad = bad or (abs(i(vsp) / op1.ref_dreturn - 1) gt 0.02)
+let bad = bad or (abs(i(vm_vip) / op1.ref_vip - 1) gt 0.02)
+let bad = bad or (abs(i(vm_vin) / op1.ref_vin - 1) gt 0.02)
+let bad = bad or (abs(i(vm_sp) / op1.ref_sp - 1) gt 0.02)
+let bad = bad or (abs(i(vm_sn) / op1.ref_sn - 1) gt 0.02)
 
 * Take the last flagged sample after each ramp, measured from the time the supply
 * reached its value. A flag at the end of a window makes the figure the whole window.
-let first_window = (time ge const.tramp) and (time le const.tdip)
+* The first window closes 1 ns before the dip, because the sample at the dip's
+* corner already carries the DAC outputs' response to the falling supply.
+let first_window = (time ge const.tramp) and (time le const.tdip - 1n)
 let second_window = time ge (const.tback + const.tramp)
 let first_last = vecmax(time * bad * first_window)
 let second_last = vecmax(time * bad * second_window)

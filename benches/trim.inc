@@ -20,8 +20,11 @@ end
 set trim_supply = "$&trim_supply"
 setplot const
 
-* Sweep every code
+* Sweep every code from 16 to 80 MHz, well beyond the bank's range at every
+* corner, keeping only the two outputs and each sweep's plot while it is read
+save v(xdut.vop) v(xdut.von)
 let trim_peaks = vector(32)
+let trim_edge = 0
 let trim_index = 0
 while trim_index < 32
   let trim_rest = trim_index
@@ -30,15 +33,19 @@ while trim_index < 32
     alter vt$trim_bit $&trim_level
     let trim_rest = floor(trim_rest/2)
   end
-  ac lin 161 24meg 64meg
+  ac lin 257 16meg 80meg
   let trim_db = db(v(xdut.vop) - v(xdut.von))
   meas ac trim_coarse max_at trim_db
-  let trim_at = (trim_coarse - 24meg)/0.25meg
+  let trim_at = (trim_coarse - 16meg)/0.25meg
+
+  * A peak on the sweep's edge is no peak
   if trim_at < 1
+    let const.trim_edge = 1
     let trim_at = 1
   end
-  if trim_at > 159
-    let trim_at = 159
+  if trim_at > 255
+    let const.trim_edge = 1
+    let trim_at = 255
   end
 
   * Refine the peak by a parabola through the three points around it
@@ -46,12 +53,20 @@ while trim_index < 32
   let trim_top = trim_db[trim_at]
   let trim_above = trim_db[trim_at + 1]
   let trim_shift = 0.5*(trim_below - trim_above)/(trim_below - 2*trim_top + trim_above)
-  let trim_fine = 24meg + (trim_at + trim_shift)*0.25meg
+  let trim_fine = 16meg + (trim_at + trim_shift)*0.25meg
   set trim_found = "$&trim_fine"
+  destroy all
   setplot const
+  if trim_edge > 0
+    echo "Error: code $&trim_index peaks at the edge of the 16 to 80 MHz sweep"
+    quit 1
+  end
   let trim_peaks[trim_index] = $trim_found
   let trim_index = trim_index + 1
 end
+
+* Drop the search's save list, so the main analysis keeps what it needs
+delete all
 
 * Take the code nearest 40 MHz and leave it on the pins
 let trim_error = abs(trim_peaks - 40meg)

@@ -7,36 +7,16 @@
 .nodeset v(xdut.xclocking.xreg3.ma)=0 v(xdut.xclocking.xreg3.mab)=1.8 v(xdut.xclocking.xreg3.s)=0 v(xdut.xclocking.xreg3.sb)=1.8
 .nodeset v(xdut.q0)=1.8 v(xdut.qb0)=0 v(xdut.q1)=1.8 v(xdut.qb1)=0 v(xdut.q2)=0 v(xdut.qb2)=1.8 v(xdut.q3)=0 v(xdut.qb3)=1.8
 
-* Hold each latch node at its rail through 10 kOhm while the operating point
-* is found, and let go 10 ps into a transient. ngspice falls back to gmin
-* stepping on this circuit, which drops nodesets and leaves a latch at its
-* metastable point. The switches are the testbench's, outside the IP.
-Vhold hold 0 pwl(0 1 10p 0)
-.model hold_switch sw vt=0.5 vh=0.1 ron=10k roff=1e15
-Shold0 xdut.xclocking.xreg0.ma vdd hold 0 hold_switch
-Shold1 xdut.xclocking.xreg0.mab 0 hold 0 hold_switch
-Shold2 xdut.xclocking.xreg0.s vdd hold 0 hold_switch
-Shold3 xdut.xclocking.xreg0.sb 0 hold 0 hold_switch
-Shold4 xdut.xclocking.xreg1.ma vdd hold 0 hold_switch
-Shold5 xdut.xclocking.xreg1.mab 0 hold 0 hold_switch
-Shold6 xdut.xclocking.xreg1.s vdd hold 0 hold_switch
-Shold7 xdut.xclocking.xreg1.sb 0 hold 0 hold_switch
-Shold8 xdut.xclocking.xreg2.ma 0 hold 0 hold_switch
-Shold9 xdut.xclocking.xreg2.mab vdd hold 0 hold_switch
-Shold10 xdut.xclocking.xreg2.s 0 hold 0 hold_switch
-Shold11 xdut.xclocking.xreg2.sb vdd hold 0 hold_switch
-Shold12 xdut.xclocking.xreg3.ma 0 hold 0 hold_switch
-Shold13 xdut.xclocking.xreg3.mab vdd hold 0 hold_switch
-Shold14 xdut.xclocking.xreg3.s 0 hold 0 hold_switch
-Shold15 xdut.xclocking.xreg3.sb vdd hold 0 hold_switch
-Shold16 xdut.q0 vdd hold 0 hold_switch
-Shold17 xdut.qb0 0 hold 0 hold_switch
-Shold18 xdut.q1 vdd hold 0 hold_switch
-Shold19 xdut.qb1 0 hold 0 hold_switch
-Shold20 xdut.q2 0 hold 0 hold_switch
-Shold21 xdut.qb2 vdd hold 0 hold_switch
-Shold22 xdut.q3 0 hold 0 hold_switch
-Shold23 xdut.qb3 vdd hold 0 hold_switch
+* Start the op-amp between its corner operating points, so that Newton
+* iteration converges without gmin or source stepping, which drop nodesets.
+* The CMFB node and the output-stage bias move most over the corners
+* (cmc 0.70 to 0.95 V, vbp 0.83 to 1.21 V), so they sit mid-range.
+.nodeset v(xdut.xresonator.xcore.xopamp.tail)=0.29 v(xdut.xresonator.xcore.xopamp.tailx)=0.165 v(xdut.xresonator.xcore.xopamp.o1n)=0.73 v(xdut.xresonator.xcore.xopamp.o1p)=0.73 v(xdut.xresonator.xcore.xopamp.o1c)=0.73
+.nodeset v(xdut.xresonator.xcore.xopamp.cmc)=0.77 v(xdut.xresonator.xcore.xopamp.cmg)=0.77 v(xdut.xresonator.xcore.xopamp.cmr)=0.77 v(xdut.xresonator.xcore.xopamp.vbp)=0.93 v(xdut.xresonator.xcore.xopamp.vbc)=0.52 v(xdut.xresonator.xcore.xopamp.vbt)=0.73
+.nodeset v(xdut.xresonator.xcore.xopamp.y1n)=1.4 v(xdut.xresonator.xcore.xopamp.y1p)=1.4 v(xdut.xresonator.xcore.xopamp.cms)=0.9 v(xdut.xresonator.xcore.xopamp.ctail)=0.157 v(xdut.xresonator.xcore.xopamp.y13)=1.41 v(xdut.xresonator.xcore.xopamp.y14)=1.41
+.nodeset v(xdut.xresonator.xcore.xopamp.zp)=0.9 v(xdut.xresonator.xcore.xopamp.zn)=0.9 v(xdut.xresonator.xcore.xopamp.gp)=0.9 v(xdut.xresonator.xcore.xopamp.gn)=0.9
+.nodeset v(xdut.vop)=0.9 v(xdut.von)=0.9 v(xdut.vip)=0.9 v(xdut.vin)=0.9 v(xdut.ibop)=0.67
+.nodeset v(xdut.xresonator.xcore.mp)=0.9 v(xdut.xresonator.xcore.mn)=0.9
 
 .control
 set trim_latch_nodes = ( xdut.xclocking.xreg0.ma xdut.xclocking.xreg0.mab xdut.xclocking.xreg0.s xdut.xclocking.xreg0.sb xdut.xclocking.xreg1.ma xdut.xclocking.xreg1.mab xdut.xclocking.xreg1.s xdut.xclocking.xreg1.sb xdut.xclocking.xreg2.ma xdut.xclocking.xreg2.mab xdut.xclocking.xreg2.s xdut.xclocking.xreg2.sb xdut.xclocking.xreg3.ma xdut.xclocking.xreg3.mab xdut.xclocking.xreg3.s xdut.xclocking.xreg3.sb xdut.q0 xdut.qb0 xdut.q1 xdut.qb1 xdut.q2 xdut.qb2 xdut.q3 xdut.qb3 )
