@@ -51,6 +51,10 @@ Xdac vdd 0 dac_vip dac_vin dac_sp dac_sn vdd vdd vdd vdd 0 0 0 0 vdd vdd vdd vdd
 
 .tran 5n {tend} 0 10n
 
+* Trapezoidal integration rings from point to point on the resonator's nodes
+* at the 10 ns step, which moves the DAC currents by 2%, so use Gear.
+.options method=gear
+
 .control
 echo "running the forced-start operating point"
 op
