@@ -47,3 +47,17 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Unit skew of 61 ps in the clocking cell.** The register's slave nodes rose slower than they fell and the NOR and NAND paths were unequal. Wider pass-gate PMOS, cross-coupled pairs on the complementary outputs and tuned P/N ratios bring it to 13 ps or less.
 - **Comparator offset sigma 14.1 mV against a 13 mV target (open).** 32 mismatch samples of the four comparators inside the quantizer gave 14.1 mV, against 6 to 8 mV for a lone comparator, and larger input pairs (8/0.4) gave 13.7 mV. The extra comes from the quantizer surroundings and is not explained yet.
 - **Poly resistors taken as fixed under mismatch (wrong reading).** An operating point of the quantizer gave identical ladder voltages for seeds 1 to 8, and the entry concluded that the mismatch rows carry no resistor mismatch. How that run loaded the models is not recorded. A deck that calls the kit's sky130.lib.spice directly gives exactly that result, because its res_high_po model is silent and does not vary with the seed. Under the kit's combined models, which `signoff sim` and `signoff run` load, res_high_po makes thermal noise in .noise and varies with the mismatch seed, so the mismatch rows do carry the mismatch of Rin, the summer, the ladder and the DAC degeneration. Noise and mismatch are judged only through signoff.
+
+## Resonator core, second round
+
+- **Positive common-mode loop through the tail.** The tail's output resistance (about 31 kOhm) against the very high common-mode impedance at the first-stage outputs made a positive CM loop with a gain of 26 to 30 at DC, so the CMFB loop was only conditionally stable. A cascoded tail alone cut the inner loop to 5 to 9. The tail is cascoded and the first stage has a load that only the common mode sees (M5A and M6A, gated from a 1.6 MOhm midpoint of the first-stage outputs). The double-injection CM loop gain at DC is now +125 to +927 over the corners.
+- **Return ratio by gm cancellation read falsely.** The first stability bench cancelled the load's gm to read the CM loop, and a 2% error in the cancelled gm left part of the strong CMFB loop active. Both loops are measured by double injection across small kit poly resistors (6 Ohm in series with the pair's gates, 48 Ohm between the CMFB output and the load gates).
+- **CMFB offset of -80 mV at ff_hot.** M13C ran in triode, so the M3 to M13 ratio was 2.72 instead of 2.4. M3 and M13 moved to L = 0.5 um, which leaves -17 to +3 mV.
+- **Newton iteration failed at ss_cold with the typical nodesets.** cmc and vbp move by 0.2 to 0.4 V over the corners. Nodesets at mid-range (cmc 0.77 V, vbp 0.93 V) converge at every corner, and the bench switches on the latch nodes are gone.
+- **Noise run without data.** The lean search's save list carried over into the noise analysis ("no data saved"). The search clears it with `delete all`.
+- **Start-up figure of 2 to 5 us that was not real.** Trapezoidal integration rang from point to point on the resonator nodes with the real loads, which moved the DAC currents by 2%, and the sample at the dip's corner was also counted. The startup testbench integrates with Gear and closes the first window 1 ns before the dip.
+- **Tuning steps over 2% at the MSB and bit-3 transitions** (2.15% and 1.97%). Off-switch capacitance adds to those steps. Unit-size MSB cells and 0.99-unit bit-3 cells bring every step to 1.97% or less.
+- **Code 0 lost its op-amp crossing above the resonance.** With the fixed capacitors cut and the pair at L = 1 um, the loop gain above the resonance peaked at 0.96. The pair went back to L = 0.8 um, W = 64 um. The crossing is thin at ff_hot, and more capacitance on the virtual grounds or a larger Cq removes it.
+- **Q of about 50 after the excess phase fell.** Cq went from two to three cells. At 3.5 cells code 0 lost its crossing again at ss_cold.
+- **Tuning range (open).** ss_cold at code 3 or above together with ff_hot at code 28 or below cannot be had with every step at 2% or less. At equal code ff_hot resonates 1.53 times higher than ss_cold, and a fit of the peaks gives 2.09 to 2.14% steps at best with two segments (1.94% with three). The fixed capacitors put ss_cold at code 3 and ff_hot at code 30.
+- **Op-amp swing (open).** The incremental gain at 0.45 V a side is 84 to 86% of its small-signal value, against 90%. Larger output devices and more current in the class-A output stage stalled at about 87% within the 5 mW budget.
