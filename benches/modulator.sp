@@ -28,7 +28,7 @@ Rclk clk_source clk 50
 
 .control
 * Run the tone at the chosen code
-save v(d0) v(d1) v(d2) v(d3) i(vdd)
+save v(d0) v(d1) v(d2) v(d3) v(xdut.vop) v(xdut.von) i(vdd)
 let stop = first_edge + cycles*period + period/2
 tran 500p $&stop
 
@@ -39,7 +39,7 @@ meas tran supply_current avg i(vdd) from=$&power_from to=$&power_to
 let power_mw = -supply_current*supply*1000
 print power_mw
 
-wrdata modulator.txt v(d0) v(d1) v(d2) v(d3)
+wrdata modulator.txt v(d0) v(d1) v(d2) v(d3) v(xdut.vop) v(xdut.von)
 setplot const
 let tuning_code = trim_code
 let clock_period_ns = period*1e9

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .coefficients import (HZ_PULSE, PERIOD, RZ_PULSE, Coefficients, Resonator, expm, fundamental_gain, solve)
+from .coefficients import PERIOD, Coefficients, LoopPaths, System, expm, fundamental_gain, solve
 
 LEVELS = np.array([-2, -1, 0, 1, 2])
 
@@ -19,7 +19,7 @@ class Loop:
     dac_errors scale each unit of a DAC (relative error, four per DAC).
     """
 
-    resonator: Resonator
+    resonator: System
     coefficients: Coefficients
     thresholds: np.ndarray = field(default_factory=lambda: np.array([-1.5, -0.5, 0.5, 1.5]))
     hz_units: np.ndarray = field(default_factory=lambda: np.ones(4))
@@ -28,8 +28,7 @@ class Loop:
 
     @classmethod
     def ideal(cls):
-        resonator = Resonator.ideal(1.0)
-        return cls(resonator, solve(resonator))
+        return cls(System.ideal(1.0), solve([LoopPaths.ideal()]).coefficients)
 
 
 def thermometer(level):
@@ -74,12 +73,12 @@ def simulate(loop, amplitude, frequency, samples, phase=0.0, period=PERIOD, star
     hz, rz, direct = loop.coefficients.hz, loop.coefficients.rz, loop.coefficients.direct
     for n in range(samples):
         # Sample and decide at t = nT, with the direct DAC still on the previous code
-        value = output @ state - direct * dac_value(loop.direct_units, previous)
+        value = output @ state + direct * dac_value(loop.direct_units, previous)
         level = int(np.searchsorted(loop.thresholds, value) - 2)
         codes[n] = level
 
         # First half: RZ of the previous code; second half: HZ of this code
-        state = state_step @ state - dac_step * rz * dac_value(loop.rz_units, previous)
-        state = state_step @ state - dac_step * hz * dac_value(loop.hz_units, level)
+        state = state_step @ state + dac_step * rz * dac_value(loop.rz_units, previous)
+        state = state_step @ state + dac_step * hz * dac_value(loop.hz_units, level)
         previous = level
     return codes

@@ -12,6 +12,8 @@ from .ngspice import OutputError, read_wrdata, sample_bits, thermometer_levels
 from .spectrum import SpectrumError, tone_sndr
 
 BITS = ("d0", "d1", "d2", "d3")
+OUTPUTS = ("vop", "von")
+COMMON_MODE = 0.9
 
 
 def deck_value(log_text, name):
@@ -41,6 +43,15 @@ def sample_codes(columns, supply, period, first_edge, points, delay=1):
     return thermometer_levels(bits)
 
 
+def peak_swing(columns, start, common_mode=COMMON_MODE):
+    """Largest excursion of either op-amp output from the common mode, from start to the end of the run."""
+    time = columns["time"]
+    kept = time >= start
+    if kept.sum() < 2:
+        raise OutputError("the run holds no output samples in the judged record")
+    return float(max(np.max(np.abs(columns[name][kept] - common_mode)) for name in OUTPUTS))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m chaband.post")
     parser.add_argument("data", help="wrdata file of d0..d3, in the run folder")
@@ -57,9 +68,11 @@ def main(argv=None):
         period = deck_value(log_text, "clock_period_ns") * 1e-9
         first_edge = deck_value(log_text, "first_edge_ns") * 1e-9
         print(f"reading {folder / args.data}")
-        columns = read_wrdata(folder / args.data, BITS)
+        columns = read_wrdata(folder / args.data, BITS + OUTPUTS)
         levels, bubbles = sample_codes(columns, supply, period, first_edge, args.points)
         result = tone_sndr(levels, args.points, args.tone_bin)
+        record_start = columns["time"][-1] - (args.points + 1) * period
+        swing = peak_swing(columns, record_start)
     except (OutputError, SpectrumError, OSError) as error:
         print(f"error: {error}")
         return 1
@@ -69,6 +82,7 @@ def main(argv=None):
     print(f"signal_dbfs = {result.signal_dbfs:.3f}")
     print(f"inband_noise_dbfs = {result.noise_dbfs:.3f}")
     print(f"sndr_db = {result.sndr_db:.3f}")
+    print(f"peak_swing_v = {swing:.4f}")
     np.savetxt(folder / "levels.txt", levels, fmt="%d")
     return 0
 

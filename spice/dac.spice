@@ -5,31 +5,44 @@
 * unit mismatch by the square root of m.
 .subckt dac vdd vss vip vin sp sn h0 h1 h2 h3 hb0 hb1 hb2 hb3 r0 r1 r2 r3 rb0 rb1 rb2 rb3
 + dd0 dd1 dd2 dd3 ddb0 ddb1 ddb2 ddb3 vbn vcn vbp vbnd vcnd vbpd
-
-* HZ DAC, 33.3 uA units, sink from vip while h is high
-Xhz0 vdd vss h0 hb0 vip vin vbn vcn vbp dac_cell m=10
-Xhz1 vdd vss h1 hb1 vip vin vbn vcn vbp dac_cell m=10
-Xhz2 vdd vss h2 hb2 vip vin vbn vcn vbp dac_cell m=10
-Xhz3 vdd vss h3 hb3 vip vin vbn vcn vbp dac_cell m=10
-
-* RZ DAC, 80 uA units, sink from vin while r is high
-Xrz0 vdd vss r0 rb0 vin vip vbn vcn vbp dac_cell m=24
-Xrz1 vdd vss r1 rb1 vin vip vbn vcn vbp dac_cell m=24
-Xrz2 vdd vss r2 rb2 vin vip vbn vcn vbp dac_cell m=24
-Xrz3 vdd vss r3 rb3 vin vip vbn vcn vbp dac_cell m=24
-
-* Direct DAC, 20 uA units, sink from sn while dd is high
-* Its cells run at half current on their own bias (0.22 V on the source resistor) so
-* that the sinks and returns stay saturated over the 0.65 to 1.15 V of the summer nodes.
-Xdd0 vdd vss dd0 ddb0 sn sp vbnd vcnd vbpd dac_cell m=12
-Xdd1 vdd vss dd1 ddb1 sn sp vbnd vcnd vbpd dac_cell m=12
-Xdd2 vdd vss dd2 ddb2 sn sp vbnd vcnd vbpd dac_cell m=12
-Xdd3 vdd vss dd3 ddb3 sn sp vbnd vcnd vbpd dac_cell m=12
+Xhz vdd vss h0 h1 h2 h3 hb0 hb1 hb2 hb3 vip vin vbn vcn vbp dac_hz
+Xrz vdd vss r0 r1 r2 r3 rb0 rb1 rb2 rb3 vip vin vbn vcn vbp dac_rz
+Xdirect vdd vss dd0 dd1 dd2 dd3 ddb0 ddb1 ddb2 ddb3 sp sn vbnd vcnd vbpd dac_direct
 
 * Wire loads
 Xwires vss vip vin sp sn h0 h1 h2 h3 hb0 hb1 hb2 hb3 r0 r1 r2 r3 rb0 rb1 rb2 rb3
 + dd0 dd1 dd2 dd3 ddb0 ddb1 ddb2 ddb3 dac_wires
 .ends dac
+
+* The cell counts below come from python3 -m chaband.solve, which fits the
+* resonator at every corner and solves the three coefficients for the worst.
+* Main cells carry 3.33 uA and direct cells 1.67 uA, both mirrored from iref.
+
+* HZ DAC, sinks from vip while c is high
+.subckt dac_hz vdd vss c0 c1 c2 c3 cb0 cb1 cb2 cb3 vip vin vbn vcn vbp
+X0 vdd vss c0 cb0 vip vin vbn vcn vbp dac_cell m=3
+X1 vdd vss c1 cb1 vip vin vbn vcn vbp dac_cell m=3
+X2 vdd vss c2 cb2 vip vin vbn vcn vbp dac_cell m=3
+X3 vdd vss c3 cb3 vip vin vbn vcn vbp dac_cell m=3
+.ends dac_hz
+
+* RZ DAC, sinks from vin while c is high
+.subckt dac_rz vdd vss c0 c1 c2 c3 cb0 cb1 cb2 cb3 vip vin vbn vcn vbp
+X0 vdd vss c0 cb0 vin vip vbn vcn vbp dac_cell m=19
+X1 vdd vss c1 cb1 vin vip vbn vcn vbp dac_cell m=19
+X2 vdd vss c2 cb2 vin vip vbn vcn vbp dac_cell m=19
+X3 vdd vss c3 cb3 vin vip vbn vcn vbp dac_cell m=19
+.ends dac_rz
+
+* Direct DAC, sinks from sn while c is high
+* Its cells run at half current on their own bias (0.22 V on the source resistor) so
+* that the sinks and returns stay saturated over the 0.65 to 1.15 V of the summer nodes.
+.subckt dac_direct vdd vss c0 c1 c2 c3 cb0 cb1 cb2 cb3 sp sn vbn vcn vbp
+X0 vdd vss c0 cb0 sn sp vbn vcn vbp dac_cell m=5
+X1 vdd vss c1 cb1 sn sp vbn vcn vbp dac_cell m=5
+X2 vdd vss c2 cb2 sn sp vbn vcn vbp dac_cell m=5
+X3 vdd vss c3 cb3 sn sp vbn vcn vbp dac_cell m=5
+.ends dac_direct
 
 * Estimated wire loads of the DAC array (about 360 um square)
 .subckt dac_wires vss vip vin sp sn h0 h1 h2 h3 hb0 hb1 hb2 hb3 r0 r1 r2 r3 rb0 rb1 rb2 rb3

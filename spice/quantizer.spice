@@ -5,18 +5,22 @@
 .subckt quantizer vdd vss ck vop von sp sn ibq q0 q1 q2 q3 qb0 qb1 qb2 qb3
 
 * summer, gain 0.5 from vop - von to sp - sn
-XRs1p vop sp vss sky130_fd_pr__res_high_po_0p35 L=5.665 mult=1 m=1 $ 6.6 kOhm
-XRs1n von sn vss sky130_fd_pr__res_high_po_0p35 L=5.665 mult=1 m=1 $ 6.6 kOhm
-* Rs2 is two 6.6 kOhm units in series so that its ratio to Rs1 holds with the head resistance
-XRs2a sp smid vss sky130_fd_pr__res_high_po_0p35 L=5.665 mult=1 m=1
-XRs2b smid sn vss sky130_fd_pr__res_high_po_0p35 L=5.665 mult=1 m=1
+* 3.3 kOhm units give 1.65 kOhm at each summing node, so the pole with the
+* comparator, direct-DAC and wire load stays above 320 MHz
+XRs1p vop sp vss sky130_fd_pr__res_high_po_0p35 L=2.35 mult=1 m=1 $ 3.3 kOhm
+XRs1n von sn vss sky130_fd_pr__res_high_po_0p35 L=2.35 mult=1 m=1 $ 3.3 kOhm
+* Rs2 is two units in series so that its ratio to Rs1 holds with the head resistance
+XRs2a sp smid vss sky130_fd_pr__res_high_po_0p35 L=2.35 mult=1 m=1
+XRs2b smid sn vss sky130_fd_pr__res_high_po_0p35 L=2.35 mult=1 m=1
 
-* threshold ladder, 20 uA from ibq down to vss, 0.132 V per step centred on 0.9 V
-XRt3 ibq ref2 vss sky130_fd_pr__res_high_po_0p35 L=5.665 mult=1 m=1 $ 6.6 kOhm
-XRt2 ref2 ref1 vss sky130_fd_pr__res_high_po_0p35 L=5.665 mult=1 m=1
-XRt1 ref1 ref0 vss sky130_fd_pr__res_high_po_0p35 L=5.665 mult=1 m=1
-* 35.1 kOhm puts ref0 at 0.702 V, so the ladder sits at the 0.9 V common mode of the summer
-XRt0 ref0 vss vss sky130_fd_pr__res_high_po_0p35 L=34.31 mult=1 m=1
+* threshold ladder, 20 uA from ibq down to vss, centred on 0.9 V
+* Each step is half a quantizer level. python3 -m chaband.solve sets the step and bottom
+* lengths from the coefficient solve, so the level scales with the same poly as the DACs.
+XRt3 ibq ref2 vss sky130_fd_pr__res_high_po_0p35 L=4.803 mult=1 m=1
+XRt2 ref2 ref1 vss sky130_fd_pr__res_high_po_0p35 L=4.803 mult=1 m=1
+XRt1 ref1 ref0 vss sky130_fd_pr__res_high_po_0p35 L=4.803 mult=1 m=1
+* the bottom resistor puts the middle of the ladder at the 0.9 V common mode of the summer
+XRt0 ref0 vss vss sky130_fd_pr__res_high_po_0p35 L=35.45 mult=1 m=1
 
 * ladder decoupling, about 1 pF each
 * The top of the ladder sees 55 kOhm, so the hold switches of two comparators would otherwise

@@ -73,3 +73,21 @@ def test_main_reports_a_missing_run(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert post.main(["modulator.txt", "--points", "512", "--tone-bin", "129"]) == 1
     assert "error:" in capsys.readouterr().out
+
+
+def test_peak_swing_takes_the_larger_side_within_the_record():
+    time = np.linspace(0, 4e-6, 40001)
+    columns = {"time": time, "vop": 0.9 + 0.42 * np.sin(2 * np.pi * 40e6 * time),
+               "von": 0.9 - 0.35 * np.sin(2 * np.pi * 40e6 * time)}
+    columns["von"][time < 1e-6] = 0.1
+    assert post.peak_swing(columns, 1e-6 + 1e-9) == pytest.approx(0.42, rel=1e-3)
+    columns["vop"], columns["von"] = columns["von"].copy(), columns["vop"].copy()
+    assert post.peak_swing(columns, 1e-6 + 1e-9) == pytest.approx(0.42, rel=1e-3)
+    assert post.peak_swing(columns, 0.0) == pytest.approx(0.8)
+
+
+def test_peak_swing_needs_the_record():
+    time = np.linspace(0, 1e-6, 11)
+    columns = {"time": time, "vop": np.full(11, 0.9), "von": np.full(11, 0.9)}
+    with pytest.raises(OutputError, match="no output samples"):
+        post.peak_swing(columns, 2e-6)
