@@ -48,5 +48,13 @@ alter ivg acmag=0
 alter isum acmag=1
 ac dec 50 100k 1.28g
 wrdata summer.txt v(xdut.sp)-v(xdut.sn)
+
+* Last the input drive around the band, whose grid holds the test tone
+alter isum acmag=0
+alter vinp acmag=0.5
+alter vinn acmag=0.5
+alter vinn acphase=180
+ac lin 41 39.0625meg 41.5625meg
+wrdata input.txt v(xdut.sp)-v(xdut.sn)
 echo "loop_response_done = 1"
 .endc

@@ -390,6 +390,13 @@ def noise_transfer(paths, coefficients, band=BAND, points=201, period=PERIOD):
     return NoiseTransfer(abs(ntf(1.0)), float(np.max(np.abs(poles))), float(10 * np.log10(power / ideal)), poles)
 
 
+def loop_gain(paths, coefficients, frequency, period=PERIOD):
+    """L(z) of the sampled loop at z = exp(j 2 pi f T)."""
+    phi, now, late, c, feed = paths.closed_loop(coefficients, period)
+    z = np.exp(2j * np.pi * frequency * period)
+    return c @ np.linalg.solve(z * np.eye(len(phi)) - phi, now + late / z) + feed / z
+
+
 def fundamental_gain(coefficients, hz=HZ_PULSE, rz=RZ_PULSE):
     """In-band fundamental of the HZ plus RZ current, per unit coefficient current, at fs/4."""
     return abs(coefficients.hz * hz.fundamental() + coefficients.rz * rz.fundamental())

@@ -8,10 +8,10 @@ from .coefficients import Pulse
 from .ngspice import OutputError, sample_bits, thermometer_levels
 
 BITS = ("d0", "d1", "d2", "d3")
-CURRENTS = ("hzp", "hzn", "rzp", "rzn", "dirp", "dirn")
-COLUMNS = ("ck", "sp", "sn", *BITS, *CURRENTS)
+OUTPUTS = {"hz": ("hzp", "hzn"), "rz": ("rzp", "rzn"), "direct": ("dirp", "dirn")}
+COLUMNS = ("ck", "sp", "sn", *BITS, *(name for pair in OUTPUTS.values() for name in pair))
 
-# Nominal edges in periods after the decision, and the DAC that each belongs to
+# Nominal pulse edges of each DAC, in periods after the decision
 NOMINAL = {"hz": (0.5, 1.0), "rz": (1.0, 1.5), "direct": (0.5, 1.5)}
 
 
@@ -98,7 +98,7 @@ def measure(columns, supply, period, skip=3):
         raise OutputError("the codes do not follow the sign of sp - sn in the edge transient")
 
     found = {}
-    for dac, (positive, negative) in {"hz": ("hzp", "hzn"), "rz": ("rzp", "rzn"), "direct": ("dirp", "dirn")}.items():
+    for dac, (positive, negative) in OUTPUTS.items():
         injected = (columns[positive] - columns[negative]) / 2
         found[dac] = dac_edges(time, injected, decisions, levels, period, NOMINAL[dac], dac != "direct")
     return found, polarity

@@ -165,13 +165,36 @@ def to_systems(groups, residues):
     return [System(a.T.copy(), np.asarray(r, dtype=float), b.copy()) for r in residues]
 
 
-def fit_responses(sweeps, orders, limit):
+def _contributions(sweeps, groups, residues):
+    """Largest share of the response that each pole group carries, over every sweep."""
+    shares = np.zeros(len(groups))
+    for (f, h), values in zip(sweeps, residues):
+        basis = _basis(2j * np.pi * f, groups)
+        column = 0
+        for index, pole in enumerate(groups):
+            width = 1 if pole.imag == 0 else 2
+            part = basis[:, column:column + width] @ values[column:column + width]
+            shares[index] = max(shares[index], float(np.max(np.abs(part) / np.abs(h))))
+            column += width
+    return shares
+
+
+def prune(sweeps, groups, residues, smallest):
+    """Drop the poles that carry less than smallest of any response, and fit the residues again.
+    Vector fitting parks unused poles on near pole-zero pairs, which would stand in the loop as
+    slow modes of their own."""
+    kept = [pole for pole, share in zip(groups, _contributions(sweeps, groups, residues)) if share >= smallest]
+    weights = [1 / np.maximum(np.abs(h), 1e-30) for _, h in sweeps]
+    return kept, [_least_squares(_basis(2j * np.pi * f, kept), h, w) for (f, h), w in zip(sweeps, weights)]
+
+
+def fit_responses(sweeps, orders, limit, smallest=1e-3):
     """Systems of the lowest common order whose largest relative error over every sweep is within
     limit, and that error."""
     best = None
     for order in orders:
         try:
-            systems = to_systems(*vector_fit(sweeps, order))
+            systems = to_systems(*prune(sweeps, *vector_fit(sweeps, order), smallest))
         except np.linalg.LinAlgError:
             continue
         error = max(float(np.max(np.abs(system.response(f) / h - 1))) for system, (f, h) in zip(systems, sweeps))
@@ -182,10 +205,3 @@ def fit_responses(sweeps, orders, limit):
     best_text = f"best {100 * best:.2f}%" if best is not None else "none converged"
     raise FitError(f"no fit of order {orders[0]} to {orders[-1]} comes within {100 * limit:.2f}% "
                    f"of the responses ({best_text})")
-
-
-def dominant_pole_hz(system):
-    """Magnitude of the slowest real pole, in hertz, or nan when there is none."""
-    eigen = np.linalg.eigvals(system.a)
-    real = eigen[np.abs(eigen.imag) <= 1e-9 * np.abs(eigen)]
-    return float(np.min(np.abs(real)) / (2 * np.pi)) if len(real) else float("nan")

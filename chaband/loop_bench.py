@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .coefficients import BAND, Coefficients, LoopPaths, Pulse, SolveError, System, noise_transfer
+from .coefficients import BAND, Coefficients, LoopPaths, Pulse, SolveError, System, loop_gain, noise_transfer
 from .edges import COLUMNS, measure
 from .fit import FitError, fit_responses, merge, read_ac
 from .ngspice import OutputError, read_wrdata
@@ -24,6 +24,14 @@ FIT_ORDERS = range(4, 17)
 FIT_LIMIT = 0.002
 WIDE_SWEEP = (1e6, 1.2e9)
 PEAK_SWEEP = (37e6, 43e6)
+
+INPUT_SWEEP = (39.1e6, 41.5e6)
+
+# Test tone of the modulator bench, -6 dBFS at the source, which the input sweep drives with 1 V differential
+TONE_FREQUENCY = 40.3125e6
+TONE_PEAK = 0.2
+SOURCE_OHMS = 50.0
+FULL_SCALE_LEVELS = 1.82
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|no such vector", re.I | re.M)
 
 
@@ -68,6 +76,15 @@ def corner_fit(folder, logs, supply):
     sweeps = [merge(read_ac(folder / "vg_wide.txt", reach=WIDE_SWEEP), peak), summer_sweep]
     (resonator, summer), fit_error = fit_responses(sweeps, FIT_ORDERS, FIT_LIMIT)
 
+    # Input path: the same resonator behind Rin and the source, so their ratio is 2 (Rin + source)
+    input_frequency, input_response = read_ac(folder / "input.txt", reach=INPUT_SWEEP)
+    input_ohms = resonator.response(input_frequency) / (2 * input_response)
+    if np.ptp(input_ohms.real) > 1e-3 * np.mean(input_ohms.real) or np.max(np.abs(input_ohms.imag)) > 1e-3 * np.mean(input_ohms.real):
+        raise FitError("the input and test-current responses differ by more than a resistance")
+    tone = np.isclose(input_frequency, TONE_FREQUENCY, rtol=1e-6)
+    if tone.sum() != 1:
+        raise FitError("the input sweep does not hold the test tone")
+
     # Pulses, currents and the polarity of the quantizer
     edges, polarity = measure(read_wrdata(folder / "edges.txt", COLUMNS), supply, period)
     level = 2 * deck_value(response_log, "loop_ref_step")
@@ -87,6 +104,8 @@ def corner_fit(folder, logs, supply):
         "pulses": {name: [found.pulse.start, found.pulse.stop] for name, found in edges.items()},
         "unit_currents": {name: found.unit_current for name, found in edges.items()},
         "edge_spread": max(found.spread for found in edges.values()),
+        "input_ohms": float(np.mean(input_ohms.real)) - SOURCE_OHMS,
+        "tone_response": [float(input_response[tone][0].real), float(input_response[tone][0].imag)],
     }
 
 
@@ -138,6 +157,18 @@ def built_coefficients(fit):
                         scale * currents["direct"] * fit["summer_dc"])
 
 
+def tone_dbfs(fit, paths, coefficients):
+    """Level of the test tone in the codes that the sampled loop predicts, in dB of full scale.
+
+    The tone reaches the quantizer as the input sweep measured it, and the loop
+    passes it on by 1 / (1 - L), which differs from one level per level of DAC
+    fundamental by the loop's finite gain at the tone.
+    """
+    at_quantizer = TONE_PEAK * complex(*fit["tone_response"]) / fit["quantizer_level"]
+    code = abs(at_quantizer / (1 - loop_gain(paths, coefficients, TONE_FREQUENCY, fit["period"])))
+    return float(20 * np.log10(code / FULL_SCALE_LEVELS))
+
+
 def report(fit):
     coefficients = built_coefficients(fit)
     transfer = noise_transfer(paths_of(fit), coefficients, period=fit["period"])
@@ -150,6 +181,7 @@ def report(fit):
     print(f"summer_pole_mhz = {fit['summer_corner_hz'] / 1e6:.1f}")
     print(f"fit_error_pct = {100 * fit['fit_error']:.3f}")
     print(f"quantizer_level_v = {fit['quantizer_level']:.4f}")
+    print(f"input_kohm = {fit['input_ohms'] / 1e3:.4f}")
     for name in ("hz", "rz", "direct"):
         print(f"{name}_unit_ua = {abs(fit['unit_currents'][name]) * 1e6:.2f}")
         print(f"{name}_start = {pulses[name][0]:.4f}")
@@ -162,8 +194,11 @@ def report(fit):
     print(f"direct_ratio = {ratios[2]:.4f}")
     print(f"ntf_dc = {transfer.dc:.4f}")
     print(f"ntf_pole_radius = {transfer.pole_radius:.4f}")
+    floor = floor_db(paths_of(fit), fit["period"])
     print(f"ntf_inband_db = {transfer.inband_db:.3f}")
-    print(f"ntf_floor_db = {floor_db(paths_of(fit), fit['period']):.3f}")
+    print(f"ntf_floor_db = {floor:.3f}")
+    print(f"ntf_excess_db = {transfer.inband_db - floor:.3f}")
+    print(f"tone_dbfs = {tone_dbfs(fit, paths_of(fit), coefficients):.3f}")
 
 
 def main(argv=None):

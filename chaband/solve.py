@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from .coefficients import IDEAL, Coefficients, Pulse, SolveError, loop_error, noise_transfer, solve
-from .loop_bench import built_coefficients, paths_of
+from .loop_bench import built_coefficients, paths_of, tone_dbfs
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -20,11 +20,14 @@ DAC_FILE = ROOT / "spice" / "dac.spice"
 QUANTIZER_FILE = ROOT / "spice" / "quantizer.spice"
 DACS = ("hz", "rz", "direct")
 
-# Input full scale: 0.8 Vpp differential is 1.82 levels, through Rin of 4 kOhm
+# Input full scale: 0.8 Vpp differential at the pins is 1.82 levels. The cells are first
+# chosen within FUNDAMENTAL_RANGE of it by the DAC fundamental, then by the tone level that
+# the sampled loop predicts for the -6 dBFS test tone at tt.
 FULL_SCALE_PEAK = 0.4
 FULL_SCALE_LEVELS = 1.82
-RIN = 3.998e3
-FULL_SCALE_TOLERANCE = 0.035
+FUNDAMENTAL_RANGE = 0.12
+TONE_DBFS = -6.0
+TONE_TOLERANCE_DB = 0.25
 
 # res_high_po_0p35 at tt: body per um and both heads
 OHM_PER_UM = 995.0
@@ -91,6 +94,7 @@ class Candidate:
     gain: float
     worst: float
     full_scale_error: float
+    tone_dbfs: float
 
 
 def scaled_coefficients(fit, cells, built_cells, gain):
@@ -102,10 +106,16 @@ def scaled_coefficients(fit, cells, built_cells, gain):
 
 def full_scale_error(fit, cells, built_cells):
     """Relative error of the HZ plus RZ in-band fundamental against one input level, at this corner."""
-    per_level_input = FULL_SCALE_PEAK / FULL_SCALE_LEVELS / (2 * RIN)
+    per_level_input = FULL_SCALE_PEAK / FULL_SCALE_LEVELS / (2 * fit["input_ohms"])
     fundamental = sum(fit["unit_currents"][dac] * cells[dac] / built_cells[dac] * Pulse(*fit["pulses"][dac]).fundamental()
                       for dac in ("hz", "rz"))
     return abs(fundamental) / per_level_input - 1
+
+
+def candidate_tone_dbfs(fit, cells, built_cells, gain):
+    """Predicted level of the test tone with other cell counts and the quantizer level divided by gain."""
+    changed = dict(fit, quantizer_level=fit["quantizer_level"] / gain)
+    return tone_dbfs(changed, paths_of(fit), scaled_coefficients(fit, cells, built_cells, gain))
 
 
 def best_gain(matrices, units, goals):
@@ -126,8 +136,9 @@ def best_gain(matrices, units, goals):
 
 
 def search(fits, built_cells, samples=32, most=40):
-    """Cell counts and the quantizer level that minimize the worst corner's error, keeping full
-    scale at tt within tolerance and the HZ and direct DACs at a fifth of ideal or more everywhere."""
+    """Cell counts and the quantizer level that minimize the worst corner's error, with the test tone
+    at tt within tolerance of its planned level and the HZ and direct DACs at a fifth of ideal or more
+    everywhere. fits[0] is tt."""
     paths = [paths_of(fit) for fit in fits]
     matrices = [p.responses(samples, fits[0]["period"]) for p in paths]
     goals = [p.target(samples, fits[0]["period"]) for p in paths]
@@ -136,7 +147,7 @@ def search(fits, built_cells, samples=32, most=40):
     for hz in range(1, most + 1):
         for rz in range(1, 2 * most + 1):
             error = full_scale_error(fits[0], {"hz": hz, "rz": rz, "direct": 1}, built_cells)
-            if abs(error) > FULL_SCALE_TOLERANCE:
+            if abs(error) > FUNDAMENTAL_RANGE:
                 continue
             for direct in range(1, most + 1):
                 cells = {"hz": hz, "rz": rz, "direct": direct}
@@ -145,10 +156,12 @@ def search(fits, built_cells, samples=32, most=40):
                 ratios = np.array([gain * u / ideal for u in units])
                 if ratios[:, 0].min() < SMALLEST_RATIO or ratios[:, 2].min() < SMALLEST_RATIO:
                     continue
-                found.append(Candidate(cells, gain, worst, error))
+                tone = candidate_tone_dbfs(fits[0], cells, built_cells, gain)
+                if abs(tone - TONE_DBFS) <= TONE_TOLERANCE_DB:
+                    found.append(Candidate(cells, gain, worst, error, tone))
     if not found:
-        raise SolveError("no cell counts keep full scale and a fifth of the HZ and direct DACs")
-    return min(found, key=lambda candidate: (round(candidate.worst, 4), abs(candidate.full_scale_error)))
+        raise SolveError("no cell counts put the test tone at its level and keep a fifth of the HZ and direct DACs")
+    return min(found, key=lambda candidate: (round(candidate.worst, 4), abs(candidate.tone_dbfs - TONE_DBFS)))
 
 
 def write_design(cells, step_length, bottom_length):
@@ -198,16 +211,18 @@ def main(argv=None):
     level = 2 * step_ohms * ladder_current
     bottom_ohms = SUMMER_CM / ladder_current - 1.5 * step_ohms
     print(f"cells per unit: hz {chosen.cells['hz']}, rz {chosen.cells['rz']}, direct {chosen.cells['direct']}")
-    print(f"full-scale error at tt: {100 * chosen.full_scale_error:+.2f}%")
+    print(f"DAC fundamental against one input level at tt: {100 * chosen.full_scale_error:+.2f}%")
     print(f"quantizer level at tt: {level:.4f} V, ladder steps of {step_ohms:.0f} Ohm (L={length_for(step_ohms):.3f}), "
           f"bottom {bottom_ohms:.0f} Ohm (L={length_for(bottom_ohms):.2f})")
     for corner, fit, p in zip(CORNERS, fits, paths):
         coefficients = scaled_coefficients(fit, chosen.cells, built_cells, chosen.gain)
         transfer = noise_transfer(p, coefficients, period=fit["period"])
         ratios = coefficients.ratios()
+        tone = candidate_tone_dbfs(fit, chosen.cells, built_cells, chosen.gain)
         print(f"{corner}: coefficients {coefficients.hz:+.4f} {coefficients.rz:+.4f} {coefficients.direct:+.4f}, "
               f"ratios {ratios[0]:.3f} {ratios[1]:.3f} {ratios[2]:.3f}, error {loop_error(p, coefficients):.4f}, "
-              f"ntf_dc {transfer.dc:.3f}, pole radius {transfer.pole_radius:.3f}, in-band {transfer.inband_db:+.2f} dB")
+              f"ntf_dc {transfer.dc:.3f}, pole radius {transfer.pole_radius:.3f}, in-band {transfer.inband_db:+.2f} dB, "
+              f"tone {tone:.2f} dBFS")
     if args.write:
         write_design(chosen.cells, length_for(step_ohms), length_for(bottom_ohms))
         print(f"wrote {DAC_FILE.relative_to(ROOT)} and {QUANTIZER_FILE.relative_to(ROOT)}")

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from chaband.coefficients import LoopPaths, System, noise_transfer, solve
-from chaband.fit import FitError, fit_responses, merge, read_ac, to_systems, vector_fit
+from chaband.fit import FitError, fit_responses, merge, prune, read_ac, to_systems, vector_fit
 from conftest import CASES
 
 W0 = 2 * np.pi * 40.1e6
@@ -79,3 +79,15 @@ def test_good_ac_file_reads():
 def test_bad_ac_file_fails(name, message):
     with pytest.raises(FitError, match=message):
         read_ac(CASES / name)
+
+
+def test_spare_poles_are_pruned():
+    # Order 8 for a plant of four poles leaves spare poles on near pole-zero pairs
+    truth = plant()
+    data = sweeps(truth)
+    groups, residues = vector_fit(data, 8)
+    kept, _ = prune(data, groups, residues, 1e-3)
+    print(f"{len(groups)} pole groups fitted, {len(kept)} kept")
+    expected = np.linalg.eigvals(truth[0].a)
+    assert len(kept) == 3
+    assert np.allclose(sorted(kept, key=abs), sorted(expected[expected.imag >= 0], key=abs), rtol=1e-4)

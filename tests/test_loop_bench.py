@@ -11,6 +11,7 @@ from test_edges import PERIOD, SUPPLY, UNITS, transient
 from test_fit import plant, sweeps
 
 LADDER_STEP = 0.1
+RIN = 4e3
 
 
 def write_ac(path, frequency, response):
@@ -27,6 +28,8 @@ def run_folder(tmp_path, monkeypatch):
     write_ac(tmp_path / "vg_wide.txt", wide, resonator.response(wide))
     write_ac(tmp_path / "vg_peak.txt", peak, resonator.response(peak))
     write_ac(tmp_path / "summer.txt", wide, summer.response(wide))
+    band = 39.0625e6 + 62.5e3 * np.arange(41)
+    write_ac(tmp_path / "input.txt", band, resonator.response(band) / (2 * (RIN + 50)))
     columns = transient()
     table = np.concatenate([np.stack([columns["time"], columns[name]], axis=1) for name in COLUMNS], axis=1)
     np.savetxt(tmp_path / "edges.txt", table, fmt="%.10e")
@@ -54,7 +57,8 @@ def test_bench_reports_the_built_loop(run_folder, capsys):
     assert found["rz_ratio"] == pytest.approx(UNITS["rz"] * resonator.dc_gain() / level / 1.2071, rel=2e-3)
     assert found["direct_coefficient"] == pytest.approx(UNITS["direct"] * summer.dc_gain() / level, rel=2e-3)
     assert found["rz_start"] == pytest.approx(1.022, abs=1e-3)
-    for name in ("ntf_dc", "ntf_pole_radius", "ntf_inband_db", "summer_pole_mhz", "tuning_code"):
+    assert found["input_kohm"] == pytest.approx(RIN / 1e3, rel=1e-4)
+    for name in ("ntf_dc", "ntf_pole_radius", "ntf_inband_db", "summer_pole_mhz", "tuning_code", "tone_dbfs"):
         assert np.isfinite(found[name])
 
 
@@ -85,6 +89,14 @@ def test_bench_fails_without_the_ladder(run_folder, capsys):
     (run_folder / "response.log").write_text("loop_code = 1.2e+01\nloop_response_done = 1\n")
     assert loop_bench.main(["--reuse"]) == 1
     assert "loop_ref_step" in capsys.readouterr().out
+
+
+def test_bench_fails_when_the_input_path_differs(run_folder, capsys):
+    # An input sweep of another circuit than the test-current sweeps
+    band = 39.0625e6 + 62.5e3 * np.arange(41)
+    write_ac(run_folder / "input.txt", band, 1e3 / (1 + 1j * band / 40e6))
+    assert loop_bench.main(["--reuse"]) == 1
+    assert "differ" in capsys.readouterr().out
 
 
 def test_bench_fails_on_a_missing_edge_file(run_folder, capsys):

@@ -20,7 +20,15 @@ def ideal_fit(hz_unit=-30.5e-6, rz_unit=73.66e-6, direct_unit=37.0e-6, level=0.2
         "resonator_dc": resonator_dc, "summer_dc": 3.3e3,
         "pulses": {"hz": [0.5, 1.0], "rz": [1.0, 1.5], "direct": [0.5, 1.5]},
         "unit_currents": {"hz": hz_unit, "rz": rz_unit, "direct": direct_unit},
+        "input_ohms": 4e3,
+        "tone_response": tone_response(resonator, level),
     }
+
+
+def tone_response(resonator, level):
+    """Summer output per volt of differential source at the test tone, through 50 Ohm and 4 kOhm."""
+    value = resonator.response([40.3125e6])[0] / (2 * 4.05e3)
+    return [float(value.real), float(value.imag)]
 
 
 def test_design_files_read():
@@ -44,7 +52,7 @@ def test_ideal_full_scale():
     # 30.5 uA and 73.7 uA units put one level of input at 0.22 V peak through 4 kOhm
     fit = ideal_fit()
     cells = {"hz": 1, "rz": 1, "direct": 1}
-    assert solve.full_scale_error(fit, cells, cells) == pytest.approx(0.4 / 1.82 / 0.2198 * 4e3 / solve.RIN - 1, abs=2e-3)
+    assert solve.full_scale_error(fit, cells, cells) == pytest.approx(0.0, abs=2e-3)
     doubled = {"hz": 2, "rz": 2, "direct": 1}
     assert solve.full_scale_error(fit, doubled, cells) == pytest.approx(1.0, abs=5e-3)
 
@@ -73,3 +81,7 @@ def test_search_finds_the_ideal_cells():
     print(f"chosen {chosen}")
     assert chosen.cells == {"hz": 8, "rz": 8, "direct": 8}
     assert chosen.gain == pytest.approx(1.0, rel=0.02)
+
+    # The ideal loop passes the tone at one level per level, less the 50 Ohm of the source and the
+    # 0.02 dB that its finite gain at 40.3125 MHz leaves
+    assert chosen.tone_dbfs == pytest.approx(-6 + 20 * np.log10(4e3 / 4.05e3), abs=0.04)
