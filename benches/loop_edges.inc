@@ -56,11 +56,14 @@ Cd1 d1 0 20f
 Cd2 d2 0 20f
 Cd3 d3 0 20f
 
+* The direct bias at ss_cold leaves its operating point at about 1.10 V and
+* settles near 0.97 V only after some 25 periods of switching, so the run
+* is 40 periods long and the bench reads the last 12.
 .control
-let loop_stop = 14*period + first_edge
+let loop_stop = 40*period + first_edge
 set loop_stop = "$&loop_stop"
 save v(ck) v(sp) v(sn) v(d0) v(d1) v(d2) v(d3) i(vhzp) i(vhzn) i(vrzp) i(vrzn) i(vdirp) i(vdirn)
-tran 5p $loop_stop 0 10p
+tran 10p $loop_stop 0 20p
 wrdata edges.txt v(ck) v(sp) v(sn) v(d0) v(d1) v(d2) v(d3) i(vhzp) i(vhzn) i(vrzp) i(vrzn) i(vdirp) i(vdirn)
 let loop_period_ns = period*1e9
 print loop_period_ns

@@ -27,6 +27,9 @@ PEAK_SWEEP = (37e6, 43e6)
 
 INPUT_SWEEP = (39.1e6, 41.5e6)
 
+# Clock edges of the edge transient left out while the DAC bias settles
+SETTLING_EDGES = 27
+
 # Test tone of the modulator bench, -6 dBFS at the source, which the input sweep drives with 1 V differential
 TONE_FREQUENCY = 40.3125e6
 TONE_PEAK = 0.2
@@ -86,7 +89,7 @@ def corner_fit(folder, logs, supply):
         raise FitError("the input sweep does not hold the test tone")
 
     # Pulses, currents and the polarity of the quantizer
-    edges, polarity = measure(read_wrdata(folder / "edges.txt", COLUMNS), supply, period)
+    edges, polarity = measure(read_wrdata(folder / "edges.txt", COLUMNS), supply, period, SETTLING_EDGES)
     level = 2 * deck_value(response_log, "loop_ref_step")
     return {
         "code": int(round(deck_value(response_log, "loop_code"))),

@@ -28,10 +28,10 @@ X3 vdd vss c3 cb3 vip vin vbn vcn vbp dac_cell m=3
 
 * RZ DAC, sinks from vin while c is high
 .subckt dac_rz vdd vss c0 c1 c2 c3 cb0 cb1 cb2 cb3 vip vin vbn vcn vbp
-X0 vdd vss c0 cb0 vin vip vbn vcn vbp dac_cell m=19
-X1 vdd vss c1 cb1 vin vip vbn vcn vbp dac_cell m=19
-X2 vdd vss c2 cb2 vin vip vbn vcn vbp dac_cell m=19
-X3 vdd vss c3 cb3 vin vip vbn vcn vbp dac_cell m=19
+X0 vdd vss c0 cb0 vin vip vbn vcn vbp dac_cell m=18
+X1 vdd vss c1 cb1 vin vip vbn vcn vbp dac_cell m=18
+X2 vdd vss c2 cb2 vin vip vbn vcn vbp dac_cell m=18
+X3 vdd vss c3 cb3 vin vip vbn vcn vbp dac_cell m=18
 .ends dac_rz
 
 * Direct DAC, sinks from sn while c is high

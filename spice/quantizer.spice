@@ -16,11 +16,11 @@ XRs2b smid sn vss sky130_fd_pr__res_high_po_0p35 L=2.35 mult=1 m=1
 * threshold ladder, 20 uA from ibq down to vss, centred on 0.9 V
 * Each step is half a quantizer level. python3 -m chaband.solve sets the step and bottom
 * lengths from the coefficient solve, so the level scales with the same poly as the DACs.
-XRt3 ibq ref2 vss sky130_fd_pr__res_high_po_0p35 L=4.803 mult=1 m=1
-XRt2 ref2 ref1 vss sky130_fd_pr__res_high_po_0p35 L=4.803 mult=1 m=1
-XRt1 ref1 ref0 vss sky130_fd_pr__res_high_po_0p35 L=4.803 mult=1 m=1
+XRt3 ibq ref2 vss sky130_fd_pr__res_high_po_0p35 L=4.507 mult=1 m=1
+XRt2 ref2 ref1 vss sky130_fd_pr__res_high_po_0p35 L=4.507 mult=1 m=1
+XRt1 ref1 ref0 vss sky130_fd_pr__res_high_po_0p35 L=4.507 mult=1 m=1
 * the bottom resistor puts the middle of the ladder at the 0.9 V common mode of the summer
-XRt0 ref0 vss vss sky130_fd_pr__res_high_po_0p35 L=35.45 mult=1 m=1
+XRt0 ref0 vss vss sky130_fd_pr__res_high_po_0p35 L=35.90 mult=1 m=1
 
 * ladder decoupling, about 1 pF each
 * The top of the ladder sees 55 kOhm, so the hold switches of two comparators would otherwise

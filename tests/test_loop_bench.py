@@ -30,7 +30,7 @@ def run_folder(tmp_path, monkeypatch):
     write_ac(tmp_path / "summer.txt", wide, summer.response(wide))
     band = 39.0625e6 + 62.5e3 * np.arange(41)
     write_ac(tmp_path / "input.txt", band, resonator.response(band) / (2 * (RIN + 50)))
-    columns = transient()
+    columns = transient(periods=40)
     table = np.concatenate([np.stack([columns["time"], columns[name]], axis=1) for name in COLUMNS], axis=1)
     np.savetxt(tmp_path / "edges.txt", table, fmt="%.10e")
     (tmp_path / "response.log").write_text(f"loop_code = 1.2e+01\nloop_peak = 4.01e+07\nloop_ref_step = {LADDER_STEP}\n"
