@@ -23,7 +23,7 @@ XRt1 ref1 ref0 vss sky130_fd_pr__res_high_po_0p35 L=4.507 mult=1 m=1
 XRt0 ref0 vss vss sky130_fd_pr__res_high_po_0p35 L=35.90 mult=1 m=1
 
 * ladder decoupling, about 1 pF each
-* The top of the ladder sees 55 kOhm, so the hold switches of two comparators would otherwise
+* The top of the ladder sees about 53 kOhm, so the hold switches of two comparators would otherwise
 * leave a ripple of a few mV on it at the next sampling edge.
 XCt3 ibq vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 XCt2 ref2 vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
