@@ -153,7 +153,15 @@ class Discrete:
 
 
 def discretize(system, pulse, period=PERIOD):
-    """The exact sampled form of a path driven by a pulse of the code decided at t = nT."""
+    """The exact sampled form of a path driven by a pulse of the code decided at t = nT.
+
+    This is the transform of the Lu dissertation (CMOS mm-Wave Digital
+    Beamformer Receiver with Parallelized Continuous-Time Band-Pass Delta-Sigma
+    ADCs, Appendix A) for a rectangular pulse of any delay and duty, taken on a
+    state-space path of any order instead of the ideal resonator. The part of
+    the pulse inside the decision's own period kicks the state at once (now),
+    the part inside the next period one sample later (late).
+    """
     a, b = system.a * period, system.b * period
     phi = expm(a)
     kicks = []
