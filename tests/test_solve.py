@@ -85,3 +85,21 @@ def test_search_finds_the_ideal_cells():
     # The ideal loop passes the tone at one level per level, less the 50 Ohm of the source and the
     # 0.02 dB that its finite gain at 40.3125 MHz leaves
     assert chosen.tone_dbfs == pytest.approx(-6 + 20 * np.log10(4e3 / 4.05e3), abs=0.04)
+
+
+def test_run_corner_calls_the_loop_bench(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_run(command, cwd, capture_output, text):
+        calls.append(command)
+        folder = tmp_path / "loop_tt" / "spec" / "loop" / "tt"
+        folder.mkdir(parents=True)
+        (folder / "loop_fit.json").write_text('{"code": 12}')
+        return type("Done", (), {"stdout": "loop tt: ntf_dc=2.0\n", "returncode": 0})()
+
+    monkeypatch.setattr(solve.subprocess, "run", fake_run)
+    assert solve.run_corner("tt", tmp_path) == {"code": 12}
+    assert calls == [["signoff", "sim", "signoff/chaband.toml", "loop", "--corner", "tt", "--samples", "0",
+                      "--out", str(tmp_path / "loop_tt")]]
+    with pytest.raises(solve.DesignError, match="no fit"):
+        solve.read_fit("ss_cold", tmp_path)
