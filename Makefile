@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sim check test signoff clean
+.PHONY: all netlists sim decisions decisions-record check test signoff clean
 
 all: netlists
 
@@ -21,6 +21,14 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 # Modulator at the typical corner
 sim: netlists
 	signoff sim signoff/chaband.toml modulator --corner tt --out build/signoff/sim
+
+# First 40 decisions at tt against the tight-tolerance record
+decisions: netlists
+	python3 -m chaband.decisions
+
+# Rewrite that record after a change to the circuit
+decisions-record: netlists
+	python3 -m chaband.decisions --record
 
 test:
 	python3 -m pytest -v tests

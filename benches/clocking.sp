@@ -72,7 +72,7 @@ XCck ck 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
 .save v(h0) v(h1) v(h2) v(h3) v(hb0) v(hb1) v(hb2) v(hb3)
 .save v(r0) v(r1) v(r2) v(r3) v(rb0) v(rb1) v(rb2) v(rb3)
 .save v(dd0) v(dd1) v(dd2) v(dd3) v(ddb0) v(ddb1) v(ddb2) v(ddb3)
-.save v(x1.dr0) v(x1.dr1) v(x1.dr2) v(x1.dr3) v(x1.drb0) v(x1.drb1) v(x1.drb2) v(x1.drb3)
+.save v(x1.cn)
 .tran 5p 214.5n
 
 .control
@@ -149,6 +149,48 @@ foreach group h hb h hb r rb r rb dd ddb
   let g = g + 1
 end
 
+* crossing of each unit's pair, where its steering current changes sides
+echo "measuring unit-to-unit skew of the pair crossings"
+let pairskews = vector(3)*0
+let g = 0
+while g lt 5
+  let i0 = floor(starts[g]/tstep)
+  let first = 1
+  foreach k 0 1 2 3
+    if g lt 2
+      let y = v(h$k) - v(hb$k)
+    end
+    if (g gt 1) & (g lt 4)
+      let y = v(r$k) - v(rb$k)
+    end
+    if g eq 4
+      let y = v(dd$k) - v(ddb$k)
+    end
+    let i = i0
+    while ((y[i]*y[i+1]) gt 0) & (i lt i0 + reach)
+      let i = i + 1
+    end
+    let misses = misses + (i ge i0 + reach)
+    let tc = time[i] - y[i]/(y[i+1] - y[i])*tstep
+    if first
+      let early = tc
+      let late = tc
+      let first = 0
+    end
+    if tc lt early
+      let early = tc
+    end
+    if tc gt late
+      let late = tc
+    end
+  end
+  let dac = floor(g/2)
+  if late - early gt pairskews[dac]
+    let pairskews[dac] = late - early
+  end
+  let g = g + 1
+end
+
 * RZ window against the register: unit k closes while its own d moves (counts 1-2, 7-8, 12-13, 15-0)
 echo "measuring the RZ close margin"
 let margin = 1
@@ -173,7 +215,7 @@ foreach k 0 1 2 3
       let shut = tc
     end
   end
-  foreach line x1.dr$k x1.drb$k
+  foreach line dd$k ddb$k
     let y = v($line)
     let i = i0
     while (((y[i] - half)*(y[i+1] - half)) gt 0) & (i lt i0 + reach)
@@ -231,6 +273,24 @@ while j lt 6
   let j = j + 1
 end
 
+* register latch closing after the rising edge, to hold against the earliest move of q
+echo "measuring the register close"
+let i0 = floor((tzero + 13*tper - 0.2*tper)/tstep)
+let y = v(clk) - half
+let i = i0
+while ((y[i]*y[i+1]) gt 0) & (i lt i0 + reach)
+  let i = i + 1
+end
+let tclk = time[i] - y[i]/(y[i+1] - y[i])*tstep
+let i0 = i
+let y = v(x1.cn) - half
+let i = i0
+while ((y[i]*y[i+1]) gt 0) & (i lt i0 + reach)
+  let i = i + 1
+end
+let misses = misses + (i ge i0 + reach)
+let latch_close_ps = (time[i] - y[i]/(y[i+1] - y[i])*tstep - tclk)*1e12
+
 * supply power over 32 periods
 let ia = floor((tzero + 2*tper)/tstep)
 let ib = floor((tzero + 34*tper)/tstep)
@@ -241,6 +301,9 @@ let hz_skew_ps = skews[0]*1e12
 let rz_skew_ps = skews[1]*1e12
 let direct_skew_ps = skews[2]*1e12
 let skew_ps = vecmax(skews)*1e12
+let hz_pair_skew_ps = pairskews[0]*1e12
+let rz_pair_skew_ps = pairskews[1]*1e12
+let direct_pair_skew_ps = pairskews[2]*1e12
 let rz_margin_ps = margin*1e12
 let ck_delay_ps = delays[0]
 let hz_open_ps = delays[1]
@@ -254,6 +317,9 @@ print hz_skew_ps
 print rz_skew_ps
 print direct_skew_ps
 print skew_ps
+print hz_pair_skew_ps
+print rz_pair_skew_ps
+print direct_pair_skew_ps
 print rz_margin_ps
 print ck_delay_ps
 print hz_open_ps
@@ -261,6 +327,7 @@ print hz_close_ps
 print rz_open_ps
 print rz_close_ps
 print d_delay_ps
+print latch_close_ps
 print power_uw
 .endc
 .end

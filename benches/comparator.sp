@@ -78,6 +78,7 @@ let before = 0
 let tclk = 0
 let resolve = 0
 let kick = 0
+let fastest = 0
 let power = 0
 let above = 0
 let below = 0
@@ -169,12 +170,46 @@ foreach k 0 1 2 3
   let power = power + (-mean(i(vdd)[ia,ib])*vsup)/4
 end
 
+* the earliest move of q, at 100 mV of overdrive, which the register latch must close before
+echo "timing decisions at 100 mV overdrive"
+let above = (trips[1] + 0.1/gains[1])/2
+let below = (trips[1] - 0.1/gains[1])/2
+alter @Vp[pulse] = [ $&below $&above 6.6n 50p 50p 6.2n 12.5n ]
+alter @Vn[pulse] = [ $&below $&above 6.6n 50p 50p 6.2n 12.5n ]
+tran 2p 47.5n 0 5p
+linearize v(vdd) v(ck) v(q1)
+let dt = time[1] - time[0]
+let window = floor(3e-9/dt)
+let half = v(vdd)[0]/2
+let fastest = 1
+let n = 3
+while n lt 7
+  let i = floor((tzero + n*tper - 0.2*tper)/dt)
+  let y = v(ck) - half
+  while (y[i]*y[i+1]) gt 0
+    let i = i + 1
+  end
+  let tclk = time[i] - y[i]/(y[i+1] - y[i])*dt
+  let i0 = i
+  let y = v(q1) - half
+  while ((y[i]*y[i+1]) gt 0) & (i lt i0 + window)
+    let i = i + 1
+  end
+  let bad = bad + (i ge i0 + window)
+  let took = time[i] - y[i]/(y[i+1] - y[i])*dt - tclk
+  if took lt fastest
+    let fastest = took
+  end
+  let n = n + 1
+end
+
 let failures = bad
 let threshold0_mv = thresholds[0]*1e3
 let threshold1_mv = thresholds[1]*1e3
 let threshold2_mv = thresholds[2]*1e3
 let threshold3_mv = thresholds[3]*1e3
 let resolve_ns = resolve*1e9
+let fastest_ns = fastest*1e9
 let kickback_mv = kick*1e3
 let power_uw = power*1e6
 print failures
@@ -183,6 +218,7 @@ print threshold1_mv
 print threshold2_mv
 print threshold3_mv
 print resolve_ns
+print fastest_ns
 print kickback_mv
 print power_uw
 .endc
