@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tools packages netlists sim check test signoff crossed clean
+.PHONY: all tools packages netlists sim decisions decisions-record check test signoff crossed clean
 
 all: netlists
 
@@ -29,6 +29,14 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | tools
 # Modulator at the typical corner
 sim: packages netlists
 	@scripts/sim.sh
+
+# First 40 decisions at tt against the tight-tolerance record
+decisions: packages netlists
+	python3 -m chaband.decisions
+
+# Rewrite that record after a change to the circuit
+decisions-record: packages netlists
+	python3 -m chaband.decisions --record
 
 test: packages
 	python3 -m pytest -v tests
