@@ -73,3 +73,12 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Fewer DAC cells lowered Q.** Going from 136 to 88 cells on the virtual grounds cut their capacitance from 466 fF to 317 fF a side, and that capacitance had added Q enhancement. Q at tt fell from about 204 to 66, so Cq must be tuned again on the merged design.
 - **Summer pole below 8 f0 with the first direct DAC.** With the 3.3 kOhm summer and the first cut's 48 direct cells, the pole sat at 309 MHz at tt. With the 20 solved cells it is at 398 MHz.
 - **In-band NTF power set by the resonator, not the coefficients.** The loop bench reads +1.74, +3.07 and +0.82 dB against the ideal 1 + z^-2 at tt, ss_cold and ff_hot. The resonator's own Q and centre error set floors of +1.61, +2.80 and +0.92 dB, and the coefficients add -0.11 to +0.27 dB. Q of 80 exactly on centre already gives +0.65 dB, and a 0.5% centre error with Q of 80 gives +1.07 dB.
+
+## Run time, second round
+
+- **A shared comparator clock chain cost run time.** One chain for the four comparators saves 48 transistors, but it raised the accepted points from 72 to 84 a period (128.6 s against 109.2 s for 40 periods, run side by side). A quantizer alone with a static input gave 810 points against 681, even with the shared chain sized as four old ones in parallel. The shared nets most likely couple the four latches as they regenerate, so each decision becomes a time-step event for all four. Each comparator keeps its own chain.
+- **One-stage gates missed the skew at ss_cold.** Eight-transistor HZ and RZ gates gave 7 ps of skew at tt but 30 ps at ss_cold, because one line falls through NMOS and the other rises through PMOS, and their ratio moves with the corner. A cross-coupled pair made it worse (49 ps). The gates keep two stages, so that each line passes one NMOS-driven and one PMOS-driven edge, and their sizes were trimmed again.
+- **Gates without their cross-coupled pairs at the old sizes** gave 21 to 36 ps of skew. With the NOR PMOS at 4.5 um, the NOR NMOS at 1.2 um and the gp NMOS at 2.6 um the skew is 2.6 to 7.1 ps.
+- **Pass gates into the register pulled q off its rail.** With transmission gates the stored node shared its charge with the comparator's SR latch, and q moved 0.45 V off its rail at the falling edge, as the HZ window opened. The register is written through gate-only NMOS stacks with the data at the rail side, which leaves 56 mV.
+- **A pull-down-only write skews the direct lines.** Writing through NMOS alone gave 86 to 108 ps of single-ended skew on the direct lines, because the rising side waits for the weak keeper. A 2.5 um latch PMOS and 4 um stacks bring it to 51 to 56 ps. The skew of each pair's crossing, where the unit's current changes sides, stays at 0.8 to 2.4 ps.
+- **Modulator run over its budget (open).** The slimmer clocking cell and KLU cut a 560-period run at tt from 31.9 to 22.9 CPU-minutes (2.31 to 2.04 GB), measured side by side on a shared machine. Most of the memory came from the tuning search's AC plots. KLU is worth 15 to 23% of the transient, the clocking cell 14%.
