@@ -169,13 +169,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1100 0 0 {name=CT model=cap_mim_m3_1 W=5 
 C {devices/lab_pin.sym} 3000 1070 0 0 {name=l96 lab=cms}
 C {devices/lab_pin.sym} 3000 1130 0 0 {name=l97 lab=vcm}
 T {kept small, so the sense divider rises to 0.8 at high frequency and leads the CM loop} 3040 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1500 0 0 {name=M11 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1500 0 0 {name=M11 L=0.5 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l98 lab=cmc}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l99 lab=cms}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l100 lab=ctail}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l101 lab=vss}
 T {small CMFB pair keeps the CM loop slower than the DM loop} 40 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1500 0 0 {name=M12 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1500 0 0 {name=M12 L=0.5 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 1470 0 0 {name=l102 lab=cmr}
 C {devices/lab_pin.sym} 580 1500 0 0 {name=l103 lab=vcm}
 C {devices/lab_pin.sym} 620 1530 0 0 {name=l104 lab=ctail}
