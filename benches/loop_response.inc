@@ -19,7 +19,7 @@ Isum xdut.sn xdut.sp dc 0 ac 0
 .include trim.inc
 
 .control
-* Read the chosen code and the ladder of the search's operating point
+* Read the chosen code, then the ladder at that code's operating point
 let loop_code = trim_code
 let loop_peak = trim_peaks[trim_code]
 print loop_code loop_peak
@@ -27,7 +27,7 @@ let loop_low = loop_peak*0.9
 let loop_high = loop_peak*1.1
 set loop_low = "$&loop_low"
 set loop_high = "$&loop_high"
-setplot op1
+op
 let loop_ref_step = v(xdut.xquantizer.ref2) - v(xdut.xquantizer.ref1)
 let loop_ref_span = v(xdut.ibq) - v(xdut.xquantizer.ref0)
 let loop_vop = v(xdut.vop)

@@ -74,13 +74,13 @@ C {devices/lab_pin.sym} 1780 300 0 0 {name=l38 lab=cmg}
 C {devices/lab_pin.sym} 1820 270 0 0 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 1820 300 0 0 {name=l40 lab=vdd}
 T {matches M3} 1840 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 300 0 0 {name=M3C L=0.5 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 300 0 0 {name=M3C L=0.35 W=8.4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.218 as=2.436 pd=9.38 ps=18.76 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2420 330 0 0 {name=l41 lab=o1n}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l42 lab=vbc}
 C {devices/lab_pin.sym} 2420 270 0 0 {name=l43 lab=y1n}
 C {devices/lab_pin.sym} 2420 300 0 0 {name=l44 lab=vdd}
-T {cascode for first-stage gain} 2440 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 300 0 0 {name=M4C L=0.5 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {cascode for first-stage gain, L=0.35 keeps the CMFB pole at its source high} 2440 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 300 0 0 {name=M4C L=0.35 W=8.4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.218 as=2.436 pd=9.38 ps=18.76 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3020 330 0 0 {name=l45 lab=o1p}
 C {devices/lab_pin.sym} 2980 300 0 0 {name=l46 lab=vbc}
 C {devices/lab_pin.sym} 3020 270 0 0 {name=l47 lab=y1p}
@@ -152,11 +152,11 @@ C {devices/lab_pin.sym} 600 1070 0 0 {name=l86 lab=outn}
 C {devices/lab_pin.sym} 600 1130 0 0 {name=l87 lab=cms}
 C {devices/lab_pin.sym} 580 1100 0 0 {name=l88 lab=vss}
 T {matches RS1} 640 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1100 0 0 {name=CS1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1100 0 0 {name=CS1 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1070 0 0 {name=l89 lab=outp}
 C {devices/lab_pin.sym} 1200 1130 0 0 {name=l90 lab=cms}
-T {with CT, sets the high-frequency sense ratio} 1240 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1100 0 0 {name=CS2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+T {with CT, sets the high-frequency sense ratio and the CM loop crossing} 1240 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1100 0 0 {name=CS2 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1070 0 0 {name=l91 lab=outn}
 C {devices/lab_pin.sym} 1800 1130 0 0 {name=l92 lab=cms}
 T {matches CS1} 1840 1050 0 0 0.2 0.2 {}
@@ -169,13 +169,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1100 0 0 {name=CT model=cap_mim_m3_1 W=5 
 C {devices/lab_pin.sym} 3000 1070 0 0 {name=l96 lab=cms}
 C {devices/lab_pin.sym} 3000 1130 0 0 {name=l97 lab=vcm}
 T {kept small, so the sense divider rises to 0.8 at high frequency and leads the CM loop} 3040 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1500 0 0 {name=M11 L=0.5 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1500 0 0 {name=M11 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l98 lab=cmc}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l99 lab=cms}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l100 lab=ctail}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l101 lab=vss}
 T {small CMFB pair keeps the CM loop slower than the DM loop} 40 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1500 0 0 {name=M12 L=0.5 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1500 0 0 {name=M12 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 1470 0 0 {name=l102 lab=cmr}
 C {devices/lab_pin.sym} 580 1500 0 0 {name=l103 lab=vcm}
 C {devices/lab_pin.sym} 620 1530 0 0 {name=l104 lab=ctail}
@@ -187,12 +187,12 @@ C {devices/lab_pin.sym} 1180 1500 0 0 {name=l107 lab=cmc}
 C {devices/lab_pin.sym} 1220 1470 0 0 {name=l108 lab=vdd}
 C {devices/lab_pin.sym} 1220 1500 0 0 {name=l109 lab=vdd}
 T {1/2.4 of M3, carries half the CMFB tail} 1240 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1500 0 0 {name=M13C L=0.5 W=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1500 0 0 {name=M13C L=0.35 W=3.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1820 1530 0 0 {name=l110 lab=cmc}
 C {devices/lab_pin.sym} 1780 1500 0 0 {name=l111 lab=vbc}
 C {devices/lab_pin.sym} 1820 1470 0 0 {name=l112 lab=y13}
 C {devices/lab_pin.sym} 1820 1500 0 0 {name=l113 lab=vdd}
-T {cascode gives M13 the same Vds as M3} 1840 1450 0 0 0.2 0.2 {}
+T {cascode gives M13 the same Vds as M3, scaled from M3C} 1840 1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1500 0 0 {name=M14 L=0.5 W=3.33 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=0.9657 as=0.9657 pd=7.24 ps=7.24 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2420 1530 0 0 {name=l114 lab=y14}
 C {devices/lab_pin.sym} 2380 1500 0 0 {name=l115 lab=cmr}
@@ -246,7 +246,7 @@ C {devices/lab_pin.sym} 3580 1900 0 0 {name=l1024 lab=o1c}
 C {devices/lab_pin.sym} 3620 1930 0 0 {name=l1025 lab=vss}
 C {devices/lab_pin.sym} 3620 1900 0 0 {name=l1026 lab=vss}
 T {matches M5A} 3640 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 1900 0 0 {name=M14C L=0.5 W=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 1900 0 0 {name=M14C L=0.35 W=3.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 4220 1870 0 0 {name=l1027 lab=y14}
 C {devices/lab_pin.sym} 4180 1900 0 0 {name=l1028 lab=vbc}
 C {devices/lab_pin.sym} 4220 1930 0 0 {name=l1029 lab=cmr}
