@@ -2,12 +2,6 @@ chaband modulator at -6 dBFS
 
 .include chip.inc
 
-* Solver
-* KLU and noopiter change only how each point is solved, and the first 40 decisions match a run
-* at reltol=1e-4 (make decisions). Keep KLU out of noise decks, where it breaks .noise. noopiter
-* goes straight to gmin stepping, so drop it once the operating point converges by Newton iteration.
-.option klu noopiter
-
 * Stimulus
 .param period=6.25n
 .param first_edge=3.125n
@@ -53,5 +47,8 @@ let first_edge_ns = first_edge*1e9
 print tuning_code
 print clock_period_ns
 print first_edge_ns
+
+* Record run time and memory
+rusage totalcputime space
 .endc
 .end

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from .ngspice import OutputError, read_wrdata
-from .post import BITS, deck_value, sample_codes
+from .post import BITS, OUTPUTS, deck_value, sample_codes
 
 REFERENCE = Path("benches/decisions_tight.txt")
 TIGHT_RELTOL = "1e-4"
@@ -119,7 +119,7 @@ def levels_of(folder, count):
     period = deck_value(log_text, "clock_period_ns") * 1e-9
     first_edge = deck_value(log_text, "first_edge_ns") * 1e-9
     code = int(deck_value(log_text, "tuning_code"))
-    columns = read_wrdata(folder / "modulator.txt", BITS)
+    columns = read_wrdata(folder / "modulator.txt", BITS + OUTPUTS)
     return run_levels(columns, 1.8, period, first_edge, count), code
 
 

@@ -105,3 +105,88 @@ A second review of the plan found four more cases by reading alone. Each was the
      - Nothing aligns the fs/4 mixer and the decimation phase of the output logic between the elements of an array.
      - Not built yet. The output logic must take a sync input, sampled by clk with stated setup and hold, that sets the mixer and decimator phases, and its testbench must run two instances with resets one cycle apart and a common sync.
      - Open item ``logic_sync`` in ``signoff/pending``.
+
+Review of the first transistor cut
+----------------------------------
+
+The first whole-chip cut was reviewed by reading its netlists, testbenches and records and by short runs of its own testbenches, and the plan's answer was reviewed once more with small numerical models of the loop. Findings 13 to 22 were shown on that cut, and 23 to 26 on the plan's answer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 13
+     - The DAC coefficients were solved for an ideal resonator. At tt the real one peaks at -68.5 deg instead of -45 deg, with poles at 150 MHz (summer), 469 MHz and 1.1 GHz, so the NTF reaches 6.2 at DC and the codes wander.
+     - serious
+     - ``chaband.fit`` fits the resonator and summer responses from DC to 320 MHz with common poles, ``chaband.edges`` reads the pulse edges of the three DACs from a short transient, and ``chaband.solve`` picks one coefficient set by the worst corner. The DAC cells and the threshold ladder are sized from it.
+     - ``loop`` bench at every corner (rows ``loop_ntf_dc``, ``loop_pole_radius``, ``loop_hz_share``, ``loop_direct_share``), ``tests/test_fit.py``, ``tests/test_solve.py``, the SNDR rows.
+   * - 14
+     - The loop swung each op-amp output by about 0.55 V, where the incremental gain had fallen to 66% at ss_cold.
+     - serious
+     - The re-solved loop swings less, and the modulator testbench prints the peak swing. The op-amp's incremental gain at 0.45 V a side is 84 to 86% of its small-signal value, so the 90% target is not met yet.
+     - ``modulator`` bench (``peak_swing_v``), ``opamp`` bench. Open, see the design failures.
+   * - 15
+     - The common-mode loop was positive through the pair's tail, its return ratio was read through a division by 1 + r, and no operating point converged by Newton iteration.
+     - serious
+     - Cascoded tail and a CM-only first-stage load, both loops measured by double injection with every crossing printed, mid-range nodesets on every latch and op-amp node, and no bench switches.
+     - ``stability`` bench at every corner (rows ``cmfb_unconditional``, ``cmfb_gain_margin``), the rail check of the tuning search in every deck that searches a code.
+   * - 16
+     - ss_cold used the bank's last code, so layout capacitance would push its centre out of range.
+     - serious
+     - Fixed capacitors resized, ss_cold at code 3 with the estimated wire loads in place. ff_hot then sits at code 30, not 28, because both ends cannot be had with 2% steps (see the design failures). The centres of codes 0 and 31 are printed.
+     - ``resonator`` bench at every corner; ``centre`` on the extracted core comes with the drawn core.
+   * - 17
+     - A peak on the sweep's first bin gave a false 3.6% step.
+     - moderate
+     - The search sweeps 16 to 80 MHz, and a peak on the sweep's edge stops the deck.
+     - ``resonator`` bench at ss_cold, row ``tuning_step``.
+   * - 18
+     - 44.8 nV/rtHz of noise at ff_hot on the schematic left no margin for the drawn core.
+     - moderate
+     - Fewer and smaller DAC cells after the re-solve, with at least 2 nV/rtHz of margin as the target on the schematic.
+     - ``noise`` bench at every corner.
+   * - 19
+     - The start-up testbench loaded the bias outputs with stand-ins.
+     - moderate
+     - The testbench loads every bias output with its real next stage and integrates with Gear.
+     - ``startup`` bench at every corner; planted fault ``startup_gate``.
+   * - 20
+     - Each modulator run took 25 to 31 minutes and 2.2 GB, over the CI budget on two cores.
+     - serious
+     - KLU with noopiter, a lean tuning search, a register of one latch and gates without cross-coupled pairs: 22.9 CPU-minutes and 2.04 GB, with decisions identical to a reltol=1e-4 run over the first 40 periods. The 12-minute target is not met yet.
+     - ``make decisions``; run time and memory in the README.
+   * - 21
+     - The README's commands did not set up a fresh machine.
+     - moderate
+     - ``make`` checks the tools with plain messages, ``make check`` installs the Python packages, and ``make sim`` runs tt alone with progress each minute.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - 22
+     - The stability figure read only the highest of three unity crossings.
+     - minor
+     - Every crossing is printed, and the damping rows judge the resonance crossing.
+     - ``stability`` bench; ``damping_code0`` to ``damping_chosen``.
+   * - 23
+     - A 4 f0 summer pole leaves the HZ and direct DACs no share of the loop.
+     - serious
+     - Summer pole at 8 f0 or above (3.3 kOhm summer, fewer direct cells), op-amp non-dominant poles moved out, excess phase at 40 MHz held to 13 deg.
+     - Rows ``summer_pole``, ``resonator_excess_phase``, ``loop_hz_share``, ``loop_direct_share`` at every corner.
+   * - 24
+     - The CI budget did not add up on two cores.
+     - serious
+     - Modulator run time is the open item (20). The other benches are budgeted in the README, and faults are aimed at one-minute rows.
+     - README run-time table; CI log.
+   * - 25
+     - NTF at DC and pole radius do not bound the in-band NTF power.
+     - moderate
+     - The loop bench prints the in-band NTF power against 1 + z^-2, and separately the part that the coefficients add over the floor of the resonator's own Q and centre.
+     - Rows ``loop_inband_ntf`` (open, set by the resonator's Q) and ``loop_ntf_excess``.
+   * - 26
+     - A linear 5-bit bank cannot hold 2% steps over the span.
+     - moderate
+     - The bank stays segmented, with unit-size MSB cells and 0.99-unit bit-3 cells.
+     - Row ``tuning_step`` at every corner.

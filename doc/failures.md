@@ -82,3 +82,26 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Pass gates into the register pulled q off its rail.** With transmission gates the stored node shared its charge with the comparator's SR latch, and q moved 0.45 V off its rail at the falling edge, as the HZ window opened. The register is written through gate-only NMOS stacks with the data at the rail side, which leaves 56 mV.
 - **A pull-down-only write skews the direct lines.** Writing through NMOS alone gave 86 to 108 ps of single-ended skew on the direct lines, because the rising side waits for the weak keeper. A 2.5 um latch PMOS and 4 um stacks bring it to 51 to 56 ps. The skew of each pair's crossing, where the unit's current changes sides, stays at 0.8 to 2.4 ps.
 - **Modulator run over its budget (open).** The slimmer clocking cell and KLU cut a 560-period run at tt from 31.9 to 22.9 CPU-minutes (2.31 to 2.04 GB), measured side by side on a shared machine. Most of the memory came from the tuning search's AC plots. KLU is worth 15 to 23% of the transient, the clocking cell 14%.
+
+## Merged design, third round
+
+- **Latches metastable again after the register was slimmed.** The register lost its master nodes (ma, mab), and its outputs are ports of the clocking cell (dd, ddb), but the nodesets still named the old nodes. ngspice ignored them, Newton iteration failed at ss_cold, gmin stepping took over, and every latch node sat near 0.68 V, so the rail check stopped the resonator, noise and modulator decks. The nodesets name the register's s and sb and the parent's dd and ddb, and the operating point converges by Newton iteration at ss_cold.
+- **Loop testbench lost its operating point.** The lean search destroys each sweep's plot, and with it the operating point that the loop bench read the ladder from. The loop bench takes a fresh operating point at the chosen code.
+- **CMFB phase margin of 49.5 degrees at ff_hot** after the cascoded tail. A smaller CMFB pair (W = 3 um) gave 54.7 degrees but pushed its tail into triode (0.13 V), and the output common mode after power-up moved to +72 mV at ff_hot. Smaller or larger sense capacitors moved the margin by less than 2 degrees, a wider M13C cascode gave 64 degrees but broke the M13 to M3 ratio (+80 mV), and a smaller CMFB tail gave +310 mV. The pole at the source of the load cascodes limits the margin: M3C, M4C, M13C and M14C at L = 0.35 um with their W/L kept, and 4.5 um sense capacitors, give 59.2 degrees at ff_hot with the common mode within 10.5 mV at every corner.
+- **KLU lost the nodesets.** With `.option klu` the modulator's operating point did not converge by Newton iteration even at tt, gmin stepping dropped the nodesets, and the register came up in another state than 0011. The first decision then differed from the tight-tolerance run. At ss_cold, `noopiter` sent the operating point straight to gmin stepping and left the SR latches at 0.78 V, between the rails, so the deck stopped. The modulator deck uses the default sparse solver without `noopiter`, whose Newton iteration converges at every corner.
+- **Decisions follow reltol from the second period (open).** With the sparse solver and Newton iteration in both runs, the project's settings (reltol=1e-3) and a reltol=1e-4 run of the same 40 periods at tt pick the same tuning code but differ from the second decision on (+1 against 0). The record in `benches/decisions_tight.txt` was made again on the present netlist, and `make decisions` reports the difference. The run-time target rests on this comparison, so no solver setting was changed on the strength of SNDR alone.
+
+## Crossed-corner runs
+
+The shortest testbench of each block (opamp, resonator, stability, comparator, clocking, dac, startup) was run once at seven crossed corners by `make crossed` (benches/crossed.toml): ss_hot (1.71 V, 85 C), ff_cold (1.89 V, -40 C), ff_hot_low (1.71 V, 85 C), ss_cold_rc_low and ff_hot_rc_high (passives against transistors), sf_cold and fs_cold (1.71 V). The comparator, DAC, start-up and clocking testbenches met every row at every crossed corner. These cases failed, and each is listed here rather than mended:
+
+| Corner | Row | Figure | Cause |
+|---|---|---|---|
+| ss_cold_rc_low | centre | +9.78% at code 31 | RC at its low end puts code 31 at 43.9 MHz, beyond the bank's reach |
+| ff_cold | centre | +3.84% at code 31 | as above, 41.5 MHz at code 31 |
+| ff_hot_rc_high | centre | -3.78% at code 0 | RC at its high end puts code 0 at 38.5 MHz |
+| ss_hot | tuning_step | 2.0016% | ss_hot needs code 0, where the bank's steps are largest |
+| sf_cold | opamp_pm | 4.07 deg at code 0 | at code 0 the loop gain above the resonance stays below 1, so the only crossing is at the resonance; the resonator itself is damped there (Q of +40.8) and sf_cold tunes to code 16 |
+| ss_hot, ff_hot_low, fs_cold, sf_cold, ss_cold_rc_low, ff_hot_rc_high | opamp_swing_gain | 70.0 to 86.2% | the output stage compresses most at 1.71 V and 85 C; the row is already open at the locked corners |
+
+Code 0 resonates at 38.5 MHz at ff_hot_rc_high and at 71.4 MHz at ss_cold_rc_low, a ratio of 1.86 to 1, while one corner's bank spans 1.63 to 1.75 to 1 in frequency, and 31 steps of at most 2% can never span more than 1.02^31, about 1.85 to 1. The RC crossings are therefore out of reach of any bank that meets the tuning_step row. The locked corners stay as they are.
