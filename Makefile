@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tools packages netlists sim decisions decisions-record check test signoff crossed clean
+.PHONY: all tools packages netlists layout sim decisions decisions-record check test signoff crossed clean
 
 all: netlists
 
@@ -26,6 +26,20 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | tools
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
+# Resonator core drawn by Magic, and its schematic for LVS without the
+# estimated wire loads
+layout: netlists build/layout/core.mag build/layout/core.spice
+
+build/layout/core.mag: $(wildcard layout/*.tcl) | tools
+	@mkdir -p build/layout
+	@echo "drawing the core in magic"
+	cd build/layout && rm -f *.mag *.ext && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl > core.log 2>&1
+	@test -s $@ || { echo "magic wrote no core, see build/layout/core.log"; exit 1; }
+
+build/layout/core.spice: spice/core.spice build/xschem/opamp.spice build/xschem/cap_bank.spice
+	@mkdir -p build/layout
+	{ cat build/xschem/opamp.spice build/xschem/cap_bank.spice; grep -v '^xwires ' spice/core.spice; } > $@
+
 # Modulator at the typical corner
 sim: packages netlists
 	@scripts/sim.sh
@@ -42,7 +56,7 @@ test: packages
 	python3 -m pytest -v tests
 
 # Tests, then every sign-off configuration, then the open items
-check: netlists test
+check: netlists layout test
 	@status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \

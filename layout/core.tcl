@@ -1,0 +1,109 @@
+# chaband resonator core
+
+set here [file dirname [file normalize [info script]]]
+foreach part {draw rows bank opamp network} {
+    source [file join $here $part.tcl]
+}
+
+cellname create core
+load core
+snap internal
+
+# Spines of the nets that run from the op-amp to the banks, in the free
+# corridor between the bank halves
+set corridor {vip -7.2 outn -6.3 mp -5.4 vdd -4.5 t0 -3.6 t1 -2.7 t2 -1.8 t3 -0.9 t4 0 a0 0.9 a1 1.8 a2 2.7 a3 3.6 mn 5.4 outp 6.3 vin 7.2}
+set inner 8.5
+
+# Op-amp rows from y = 0
+lassign [opamp::draw 0 {6 6 5 4 6 8}] channels top_opamp
+
+# Resistor row between two channels, the halves outside the corridor
+set resistor_bottom [expr {$top_opamp + 7.0}]
+lassign [network::resistors] left right
+lassign [network::measure $left] width_left height_left
+lassign [network::measure $right] width_right height_right
+network::place_resistors $left [expr {-$inner - $width_left}] $resistor_bottom chr chr2
+network::place_resistors $right $inner $resistor_bottom chr chr2
+set chr2_bottom [expr {$resistor_bottom + max($height_left, $height_right) + 0.6}]
+set chr2_top [expr {$chr2_bottom + 8.0}]
+lappend channels chr $top_opamp $resistor_bottom chr2 $chr2_bottom $chr2_top
+
+# Capacitors of both halves above it, from the corridor outwards
+set mim_y [expr {$chr2_top + 1.4}]
+set fixed 16.865
+set small 2.3
+set left_caps [list \
+    [list $small $small 3 3 vip outp] \
+    [list $fixed $fixed 1 1 vip outn] \
+    [list $fixed $fixed 1 1 vip mp] \
+    [list $fixed $fixed 1 1 vip mp] \
+    [list $small $small 22 5 o1n zp] \
+    [list 5 5 1 1 outp cms] \
+    [list 5 2 1 1 cms vcm]]
+set right_caps [list \
+    [list $small $small 3 3 vin outn] \
+    [list $fixed $fixed 1 1 vin outp] \
+    [list $fixed $fixed 1 1 vin mn] \
+    [list $fixed $fixed 1 1 vin mn] \
+    [list $small $small 22 5 o1p zn] \
+    [list 5 5 1 1 outn cms]]
+set x [expr {-$inner - 0.8}]
+foreach cap $left_caps {
+    lassign $cap w h count columns top bottom
+    set x [expr {$x - [network::capacitor_width $w $count $columns]}]
+    network::capacitor $x $mim_y $w $h $count $columns $top $bottom chr2
+}
+set x [expr {$inner + 0.8}]
+foreach cap $right_caps {
+    lassign $cap w h count columns top bottom
+    set x [network::capacitor $x $mim_y $w $h $count $columns $top $bottom chr2]
+}
+set base [expr {$mim_y + $fixed + 0.4 + 2.0}]
+
+# Spines through the corridor, then the op-amp's own
+foreach {net x} $corridor {
+    rows::spine $net $x 0 [expr {$base + $bank::ptrack_vdd + 0.3}]
+}
+rows::spines $channels
+foreach {channel y1 y2} $channels {
+    rows::route $channel $y1 $y2
+}
+
+# Bank halves and their gate tracks across the band
+set outer [bank::half -1 $base -$inner]
+bank::half 1 $base $inner
+foreach net $bank::gate_tracks {
+    set y [bank::gate_y $base $net]
+    draw::wire m2 0.36 $outer $y [expr {-$outer}] $y
+    draw::via via2 [dict get $corridor $net] $y
+}
+
+# Bank tracks into the corridor
+foreach {net y side} [list vip $bank::track_vg -1 outn $bank::track_x -1 outn $bank::ptrack_x -1 \
+        mp $bank::track_m -1 mp $bank::ptrack_m -1 vin $bank::track_vg 1 outp $bank::track_x 1 \
+        outp $bank::ptrack_x 1 mn $bank::track_m 1 mn $bank::ptrack_m 1] {
+    set x [dict get $corridor $net]
+    draw::wire m2 0.36 [expr {$side * $inner}] [expr {$base + $y}] $x [expr {$base + $y}]
+    draw::via via2 $x [expr {$base + $y}]
+}
+set y [expr {$base + $bank::ptrack_vdd}]
+draw::wire m2 0.36 -$inner $y $inner $y
+draw::via via2 [dict get $corridor vdd] $y
+
+# Ports, labelled on the spines
+set ports {vdd vdd vss vss vip vip vin vin vop outp von outn vcm vcm ibias ibias t0 t0 t1 t1 t2 t2 t3 t3 t4 t4}
+set index 1
+foreach {port net} $ports {
+    lassign [lindex [dict get $rows::spines $net] 0] x y1 y2
+    box values [draw::grid [expr {$x - 0.2}]]um [draw::grid $y1]um [draw::grid [expr {$x + 0.2}]]um [draw::grid [expr {$y1 + 0.4}]]um
+    label $port c metal3
+    port make $index
+    incr index
+}
+
+# Save the core and the GDS that signoff judges
+select clear
+writeall force
+save core
+gds write core.gds
+quit -noprompt

@@ -1,0 +1,163 @@
+# Drawing helpers for the core
+
+namespace eval draw {
+    variable cells [dict create]
+}
+
+# Round a length in um to the 5 nm grid
+proc draw::grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+# Paint one rectangle, corners in um
+proc draw::rect {layer x1 y1 x2 y2} {
+    set xa [grid [expr {min($x1, $x2)}]]
+    set xb [grid [expr {max($x1, $x2)}]]
+    set ya [grid [expr {min($y1, $y2)}]]
+    set yb [grid [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+# Paint a straight wire of the given width between two points
+proc draw::wire {layer width x1 y1 x2 y2} {
+    set half [expr {$width / 2.0}]
+    if {$y1 == $y2} {
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {$y1 - $half}] [expr {max($x1, $x2) + $half}] [expr {$y1 + $half}]
+    } elseif {$x1 == $x2} {
+        rect $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - $half}] [expr {$x1 + $half}] [expr {max($y1, $y2) + $half}]
+    } else {
+        error "wire on $layer is neither horizontal nor vertical"
+    }
+}
+
+# Vias centred on a point, with the kit's enclosures
+proc draw::via {kind x y} {
+    switch $kind {
+        mcon {
+            rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+            rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+            rect m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+        }
+        via1 {
+            box values [grid [expr {$x - 0.13}]]um [grid [expr {$y - 0.13}]]um [grid [expr {$x + 0.13}]]um [grid [expr {$y + 0.13}]]um
+            sky130::via1_draw
+        }
+        via2 {
+            box values [grid [expr {$x - 0.14}]]um [grid [expr {$y - 0.14}]]um [grid [expr {$x + 0.14}]]um [grid [expr {$y + 0.14}]]um
+            sky130::via2_draw
+        }
+        via3 {
+            box values [grid [expr {$x - 0.16}]]um [grid [expr {$y - 0.16}]]um [grid [expr {$x + 0.16}]]um [grid [expr {$y + 0.16}]]um
+            sky130::via3_draw
+        }
+        via4 {
+            box values [grid [expr {$x - 0.59}]]um [grid [expr {$y - 0.59}]]um [grid [expr {$x + 0.59}]]um [grid [expr {$y + 0.59}]]um
+            sky130::via4_draw
+        }
+        default { error "unknown via $kind" }
+    }
+}
+
+# Stack vias from one metal up to another at a point
+proc draw::stack {from to x y} {
+    set kinds {li mcon m1 via1 m2 via2 m3 via3 m4 via4 m5}
+    set start [lsearch $kinds $from]
+    set stop [lsearch $kinds $to]
+    for {set index [expr {$start + 1}]} {$index < $stop} {incr index 2} {
+        via [lindex $kinds $index] $x $y
+    }
+}
+
+# Read the contacts of a generated cell from its saved view. Returns a dict
+# of layer name to a list of rectangles in um, in the cell's own frame.
+proc draw::contacts {cell} {
+    writeall force $cell
+    set handle [open $cell.mag r]
+    set layer ""
+    set found [dict create]
+    while {[gets $handle line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line all name]} {
+            set layer $name
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line all x1 y1 x2 y2]} {
+            dict lappend found $layer [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+        }
+    }
+    close $handle
+    return $found
+}
+
+# Generate a kit device once for each set of parameters. Returns the cell
+# name and its contacts in its own frame.
+proc draw::make {generator args} {
+    variable cells
+    set key [list $generator {*}$args]
+    if {![dict exists $cells $key]} {
+        set cell [magic::gencell_makecell sky130::$generator {*}$args]
+        dict set cells $key [list $cell [contacts $cell]]
+    }
+    return [dict get $cells $key]
+}
+
+# Extent in y of the diffusion contacts of a generated device
+proc draw::contact_span {made} {
+    lassign $made cellname found
+    set low 1e9
+    set high -1e9
+    foreach layer {ndiffc pdiffc} {
+        if {[dict exists $found $layer]} {
+            foreach r [dict get $found $layer] {
+                set low [expr {min($low, [lindex $r 1])}]
+                set high [expr {max($high, [lindex $r 3])}]
+            }
+        }
+    }
+    return [list $low $high]
+}
+
+# Place a generated device with its origin at (x, y). A flip of "h" mirrors
+# it about its vertical axis. Returns a dict with the absolute rectangles of
+# its contacts: sd (diffusion contacts, left to right), gate (poly
+# contacts), head (resistor ends), taps, mim, and bbox.
+proc draw::place {name made x y {flip ""}} {
+    lassign $made cellname found
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    if {$flip eq "h"} {
+        getcell $cellname h child 0 0
+    } else {
+        getcell $cellname child 0 0
+    }
+    identify $name
+    set sign [expr {$flip eq "h" ? -1 : 1}]
+    set result [dict create cell $cellname]
+    foreach {group layers} {sd {ndiffc pdiffc} gate {polycont} head {xpolycontact} taps {psubdiffcont nsubdiffcont} mim {mimcap}} {
+        set rects {}
+        foreach layer $layers {
+            if {[dict exists $found $layer]} {
+                foreach r [dict get $found $layer] {
+                    lassign $r x1 y1 x2 y2
+                    set xa [expr {$x + $sign * $x1}]
+                    set xb [expr {$x + $sign * $x2}]
+                    lappend rects [list [expr {min($xa, $xb)}] [expr {$y + $y1}] [expr {max($xa, $xb)}] [expr {$y + $y2}]]
+                }
+            }
+        }
+        dict set result $group [lsort -real -index 0 $rects]
+    }
+    select cell $name
+    lassign [box values] bx1 by1 bx2 by2
+    dict set result bbox [list [expr {$bx1 * 0.005}] [expr {$by1 * 0.005}] [expr {$bx2 * 0.005}] [expr {$by2 * 0.005}]]
+    select clear
+    return $result
+}
+
+# Generate and place in one step
+proc draw::device {name generator x y {flip ""} args} {
+    return [place $name [make $generator {*}$args] $x $y $flip]
+}
+
+# Centre of a rectangle
+proc draw::centre {r} {
+    lassign $r x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
