@@ -146,11 +146,17 @@ proc bank::slot_width {slot} {
     return [expr {max($front, $mim + 0.4) + 1.2}]
 }
 
-# One capacitor unit: plate, top contact and its metal4
-proc bank::unit {x y size} {
-    draw::rect mimcap $x $y [expr {$x + $size}] [expr {$y + $size}]
-    draw::rect mimcapcontact [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $size - 0.2}] [expr {$y + $size - 0.2}]
-    draw::rect m4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x + $size - 0.195}] [expr {$y + $size - 0.195}]
+# One capacitor unit: the plate and a narrow top contact down its middle.
+# A full-size contact would add the metal4 over the plate to the extracted
+# capacitance between the plates, which the kit's capacitor model already holds.
+proc bank::unit {x y width {height ""}} {
+    if {$height eq ""} {
+        set height $width
+    }
+    set cx [expr {$x + $width / 2.0}]
+    draw::rect mimcap $x $y [expr {$x + $width}] [expr {$y + $height}]
+    draw::rect mimcapcontact [expr {$cx - 0.3}] [expr {$y + 0.2}] [expr {$cx + 0.3}] [expr {$y + $height - 0.2}]
+    draw::rect m4 [expr {$cx - 0.305}] [expr {$y + 0.195}] [expr {$cx + 0.305}] [expr {$y + $height - 0.195}]
 }
 
 # Draw one slot between x1 and x2. Returns the x of its switch-side edge.
@@ -232,6 +238,12 @@ proc bank::slot {slot x1 x2 base side tracks} {
         set row [expr {$unit % $rows}]
         unit [expr {$left + $column * $step}] [expr {$bottom + $row * $step}] $size
     }
+    # Metal4 strip down each column over the top contacts, up to the strap
+    # above the bank that joins them
+    for {set column 0} {$column < $columns} {incr column} {
+        set cx [expr {$left + $column * $step + $size / 2.0}]
+        draw::rect m4 [expr {$cx - 0.3}] [expr {$bottom + 0.2}] [expr {$cx + 0.3}] [expr {$base + 46.2}]
+    }
     set used_rows [expr {min($units, $rows)}]
     set plate_top [expr {max($bottom + $used_rows * $step - $mim_space + 0.2, $base + $ptrack_local + 0.4)}]
     set plate_left [expr {min($left - 0.2, $lx1, $px1)}]
@@ -310,11 +322,11 @@ proc bank::half {side base inner} {
             draw::via via3 $stack_x $y
             draw::rect m3 [expr {$stack_x - 0.4}] [expr {$y - 0.4}] [expr {$stack_x + 0.4}] [expr {$y + 0.4}]
         }
-        draw::wire m4 0.6 $stack_x [expr {$base + [set track_$top_net]}] $stack_x [expr {$base + [set ptrack_$top_net]}]
+        draw::wire m4 0.6 $stack_x [expr {$base + [set track_$top_net]}] $stack_x [expr {$base + 45.9}]
         set x [expr {$x + $side * 3.0}]
 
-        # Top plates of the bank joined in metal4
-        draw::rect m4 $first [expr {$base + 0.6}] [expr {$stack_x + $side * 0.3}] [expr {$base + 45.2}]
+        # Strap above the bank joining its column strips
+        draw::rect m4 $first [expr {$base + 45.6}] [expr {$stack_x + $side * 0.3}] [expr {$base + 46.2}]
     }
     set outer $x
 

@@ -15,7 +15,7 @@ set corridor {vip -7.2 outn -6.3 mp -5.4 vdd -4.5 t0 -3.6 t1 -2.7 t2 -1.8 t3 -0.
 set inner 8.5
 
 # Op-amp rows from y = 0
-lassign [opamp::draw 0 {6 6 5 4 6 8}] channels top_opamp
+lassign [opamp::draw 0 {6.4 6 5 4 6 8}] channels top_opamp
 
 # Resistor row between two channels, the halves outside the corridor
 set resistor_bottom [expr {$top_opamp + 7.0}]
@@ -58,11 +58,12 @@ foreach cap $right_caps {
     lassign $cap w h count columns top bottom
     set x [network::capacitor $x $mim_y $w $h $count $columns $top $bottom chr2]
 }
-set base [expr {$mim_y + $fixed + 0.4 + 2.0}]
+set base [expr {$mim_y + $fixed + 0.4 + 3.2}]
 
 # Spines through the corridor, then the op-amp's own
 foreach {net x} $corridor {
-    rows::spine $net $x 0 [expr {$base + $bank::ptrack_vdd + 0.3}]
+    set from [expr {$net in {vip vin mp mn} ? $top_opamp : 0}]
+    rows::spine $net $x $from [expr {$base + $bank::ptrack_vdd + 0.3}]
 }
 rows::spines $channels
 foreach {channel y1 y2} $channels {

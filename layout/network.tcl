@@ -119,22 +119,25 @@ proc network::capacitor {x y w h count columns top bottom below} {
     for {set unit 0} {$unit < $count} {incr unit} {
         set ux [expr {$x + 0.2 + ($unit % $columns) * ($w + $space)}]
         set uy [expr {$y + 0.2 + ($unit / $columns) * ($h + $space)}]
-        draw::rect mimcap $ux $uy [expr {$ux + $w}] [expr {$uy + $h}]
-        draw::rect mimcapcontact [expr {$ux + 0.2}] [expr {$uy + 0.2}] [expr {$ux + $w - 0.2}] [expr {$uy + $h - 0.2}]
-        draw::rect m4 [expr {$ux + 0.195}] [expr {$uy + 0.195}] [expr {$ux + $w - 0.195}] [expr {$uy + $h - 0.195}]
+        bank::unit $ux $uy $w $h
     }
     set width [expr {min($count, $columns) * ($w + $space) - $space + 0.4}]
     set height [expr {$rows * ($h + $space) - $space + 0.4}]
     set x2 [expr {$x + $width}]
     set y2 [expr {$y + $height}]
     draw::rect m3 $x $y $x2 $y2
-    draw::rect m4 [expr {$x + 0.395}] [expr {$y + 0.395}] [expr {$x2 - 0.395}] [expr {$y2 - 0.395}]
-
-    # Bottom plate pin at the left edge, top plate strap to the right
     rows::pin $below $bottom [expr {$x + 0.2}] [expr {$y + 0.2}] m3
+
+    # Top contacts of each column joined by a strip, the strips joined above
+    # the plate and taken down past its right edge
     set tx [expr {$x2 + 1.6}]
-    draw::rect m4 [expr {$x2 - 1.0}] [expr {$y + 1.0}] [expr {$tx + 0.3}] [expr {$y + 1.6}]
-    draw::wire m4 0.6 $tx [expr {$y + 1.3}] $tx [expr {$y - 0.6}]
+    for {set column 0} {$column < min($count, $columns)} {incr column} {
+        set cx [expr {$x + 0.2 + $column * ($w + $space) + $w / 2.0}]
+        draw::rect m4 [expr {$cx - 0.3}] [expr {$y + 0.4}] [expr {$cx + 0.3}] [expr {$y2 + 1.1}]
+    }
+    set first [expr {$x + 0.2 + $w / 2.0 - 0.3}]
+    draw::rect m4 $first [expr {$y2 + 0.5}] [expr {$tx + 0.3}] [expr {$y2 + 1.1}]
+    draw::wire m4 0.6 $tx [expr {$y2 + 0.8}] $tx [expr {$y - 0.6}]
     draw::via via3 $tx [expr {$y - 0.6}]
     draw::rect m3 [expr {$tx - 0.4}] [expr {$y - 1.0}] [expr {$tx + 0.4}] [expr {$y - 0.2}]
     rows::pin $below $top $tx [expr {$y - 0.6}] m3
