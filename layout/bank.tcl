@@ -3,7 +3,7 @@
 # Vertical plan of the bank band, offsets from its base in um
 namespace eval bank {
     variable track_m 0.4
-    variable track_x 1.0
+    variable track_x 0.4
     variable track_local 1.6
     variable track_vg 2.2
     variable dnwell_bottom 3.0
@@ -15,7 +15,7 @@ namespace eval bank {
     variable pfet_bottom 16.5
     variable ptrack_local 17.5
     variable ptrack_x 18.1
-    variable ptrack_m 18.7
+    variable ptrack_m 18.1
     variable ptrack_vdd 19.3
     variable top 19.8
     variable unit_c 2.645
@@ -160,7 +160,7 @@ proc bank::unit {x y width {height ""}} {
 }
 
 # Draw one slot between x1 and x2. Returns the x of its switch-side edge.
-proc bank::slot {slot x1 x2 base side tracks} {
+proc bank::slot {slot x1 x2 base side tracks strap_top} {
     variable unit_c
     variable unit_e
     variable mim_space
@@ -242,7 +242,7 @@ proc bank::slot {slot x1 x2 base side tracks} {
     # above the bank that joins them
     for {set column 0} {$column < $columns} {incr column} {
         set cx [expr {$left + $column * $step + $size / 2.0}]
-        draw::rect m4 [expr {$cx - 0.3}] [expr {$bottom + 0.2}] [expr {$cx + 0.3}] [expr {$base + 46.2}]
+        draw::rect m4 [expr {$cx - 0.3}] [expr {$bottom + 0.2}] [expr {$cx + 0.3}] [expr {$base + $strap_top}]
     }
     set used_rows [expr {min($units, $rows)}]
     set plate_top [expr {max($bottom + $used_rows * $step - $mim_space + 0.2, $base + $ptrack_local + 0.4)}]
@@ -309,7 +309,7 @@ proc bank::half {side base inner} {
                 set last_tap $x
             }
             set next [expr {$x + $side * $width}]
-            slot $slot [expr {min($x, $next)}] [expr {max($x, $next)}] $base $side $tracks
+            slot $slot [expr {min($x, $next)}] [expr {max($x, $next)}] $base $side $tracks [expr {$bank eq "a" ? 46.2 : 47.2}]
             set x $next
         }
         dict set edges $bank [list $first $x]
@@ -322,16 +322,27 @@ proc bank::half {side base inner} {
             draw::via via3 $stack_x $y
             draw::rect m3 [expr {$stack_x - 0.4}] [expr {$y - 0.4}] [expr {$stack_x + 0.4}] [expr {$y + 0.4}]
         }
-        draw::wire m4 0.6 $stack_x [expr {$base + [set track_$top_net]}] $stack_x [expr {$base + 45.9}]
         set x [expr {$x + $side * 3.0}]
 
-        # Strap above the bank joining its column strips
-        draw::rect m4 $first [expr {$base + 45.6}] [expr {$stack_x + $side * 0.3}] [expr {$base + 46.2}]
+        # Top-plate tracks of this bank only, and the strap above the bank
+        # joining its column strips. The outer bank's strap runs on above the
+        # inner bank's to the corridor.
+        set start [expr {$bank eq "a" ? $inner : $first}]
+        foreach y [list [set track_$top_net] [set ptrack_$top_net]] {
+            draw::wire m2 0.36 $start [expr {$base + $y}] $stack_x [expr {$base + $y}]
+        }
+        if {$bank eq "a"} {
+            draw::wire m4 0.6 $stack_x [expr {$base + [set track_$top_net]}] $stack_x [expr {$base + 45.9}]
+            draw::rect m4 $first [expr {$base + 45.6}] [expr {$stack_x + $side * 0.3}] [expr {$base + 46.2}]
+        } else {
+            draw::wire m4 0.6 $stack_x [expr {$base + [set track_$top_net]}] $stack_x [expr {$base + 46.9}]
+            draw::rect m4 $inner [expr {$base + 46.6}] [expr {$stack_x + $side * 0.3}] [expr {$base + 47.2}]
+        }
     }
     set outer $x
 
     # Tracks of the half
-    foreach y [list $track_m $track_x $track_vg $ptrack_x $ptrack_m $ptrack_vdd] {
+    foreach y [list $track_vg $ptrack_vdd] {
         draw::wire m2 0.36 $inner [expr {$base + $y}] $outer [expr {$base + $y}]
     }
 

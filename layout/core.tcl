@@ -81,11 +81,18 @@ foreach net $bank::gate_tracks {
 
 # Bank tracks into the corridor
 foreach {net y side} [list vip $bank::track_vg -1 outn $bank::track_x -1 outn $bank::ptrack_x -1 \
-        mp $bank::track_m -1 mp $bank::ptrack_m -1 vin $bank::track_vg 1 outp $bank::track_x 1 \
-        outp $bank::ptrack_x 1 mn $bank::track_m 1 mn $bank::ptrack_m 1] {
+        vin $bank::track_vg 1 outp $bank::track_x 1 outp $bank::ptrack_x 1] {
     set x [dict get $corridor $net]
     draw::wire m2 0.36 [expr {$side * $inner}] [expr {$base + $y}] $x [expr {$base + $y}]
     draw::via via2 $x [expr {$base + $y}]
+}
+
+# Straps of the outer banks down into the corridor
+foreach {net side} {mp -1 mn 1} {
+    set x [dict get $corridor $net]
+    draw::rect m4 [expr {$side * $inner}] [expr {$base + 46.6}] $x [expr {$base + 47.2}]
+    draw::wire m3 0.4 $x [expr {$base + $bank::ptrack_vdd}] $x [expr {$base + 46.9}]
+    draw::via via3 $x [expr {$base + 46.9}]
 }
 set y [expr {$base + $bank::ptrack_vdd}]
 draw::wire m2 0.36 -$inner $y $inner $y
