@@ -155,8 +155,8 @@ proc bank::unit {x y width {height ""}} {
     }
     set cx [expr {$x + $width / 2.0}]
     draw::rect mimcap $x $y [expr {$x + $width}] [expr {$y + $height}]
-    draw::rect mimcapcontact [expr {$cx - 0.3}] [expr {$y + 0.2}] [expr {$cx + 0.3}] [expr {$y + $height - 0.2}]
-    draw::rect m4 [expr {$cx - 0.305}] [expr {$y + 0.195}] [expr {$cx + 0.305}] [expr {$y + $height - 0.195}]
+    draw::rect mimcapcontact [expr {$cx - 0.2}] [expr {$y + 0.2}] [expr {$cx + 0.2}] [expr {$y + $height - 0.2}]
+    draw::rect m4 [expr {$cx - 0.205}] [expr {$y + 0.195}] [expr {$cx + 0.205}] [expr {$y + $height - 0.195}]
 }
 
 # Draw one slot between x1 and x2. Returns the x of its switch-side edge.
@@ -242,7 +242,7 @@ proc bank::slot {slot x1 x2 base side tracks strap_top} {
     # above the bank that joins them
     for {set column 0} {$column < $columns} {incr column} {
         set cx [expr {$left + $column * $step + $size / 2.0}]
-        draw::rect m4 [expr {$cx - 0.3}] [expr {$bottom + 0.2}] [expr {$cx + 0.3}] [expr {$base + $strap_top}]
+        draw::rect m4 [expr {$cx - 0.205}] [expr {$bottom + 0.2}] [expr {$cx + 0.205}] [expr {$base + $strap_top}]
     }
     set used_rows [expr {min($units, $rows)}]
     set plate_top [expr {max($bottom + $used_rows * $step - $mim_space + 0.2, $base + $ptrack_local + 0.4)}]

@@ -133,9 +133,9 @@ proc network::capacitor {x y w h count columns top bottom below} {
     set tx [expr {$x2 + 1.6}]
     for {set column 0} {$column < min($count, $columns)} {incr column} {
         set cx [expr {$x + 0.2 + $column * ($w + $space) + $w / 2.0}]
-        draw::rect m4 [expr {$cx - 0.3}] [expr {$y + 0.4}] [expr {$cx + 0.3}] [expr {$y2 + 1.1}]
+        draw::rect m4 [expr {$cx - 0.205}] [expr {$y + 0.4}] [expr {$cx + 0.205}] [expr {$y2 + 1.1}]
     }
-    set first [expr {$x + 0.2 + $w / 2.0 - 0.3}]
+    set first [expr {$x + 0.2 + $w / 2.0 - 0.205}]
     draw::rect m4 $first [expr {$y2 + 0.5}] [expr {$tx + 0.3}] [expr {$y2 + 1.1}]
     draw::wire m4 0.6 $tx [expr {$y2 + 0.8}] $tx [expr {$y - 0.6}]
     draw::via via3 $tx [expr {$y - 0.6}]
