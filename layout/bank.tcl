@@ -4,8 +4,8 @@
 namespace eval bank {
     variable track_m 0.4
     variable track_x 0.4
-    variable track_local 1.6
-    variable track_vg 2.2
+    variable track_local 1.0
+    variable track_vg 1.6
     variable dnwell_bottom 3.0
     variable nfet_bottom 4.4
     variable pwell_top 7.8
@@ -248,7 +248,7 @@ proc bank::slot {slot x1 x2 base side tracks strap_top} {
     set plate_top [expr {max($bottom + $used_rows * $step - $mim_space + 0.2, $base + $ptrack_local + 0.4)}]
     set plate_left [expr {min($left - 0.2, $lx1, $px1)}]
     set plate_right [expr {max($left + $columns * $step - $mim_space + 0.2, $lx2, $px2)}]
-    draw::rect m3 $plate_left [expr {$base + 1.2}] $plate_right $plate_top
+    draw::rect m3 $plate_left [expr {$base + 0.7}] $plate_right $plate_top
     draw::via via2 [expr {($lx1 + $lx2) / 2.0}] [expr {$base + $track_local}]
     draw::via via2 [expr {($px1 + $px2) / 2.0}] [expr {$base + $ptrack_local}]
     return [list $plate_left $plate_right]

@@ -10,8 +10,9 @@ load core
 snap internal
 
 # Spines of the nets that run from the op-amp to the banks, in the free
-# corridor between the bank halves
-set corridor {vip -7.2 outn -6.3 mp -5.4 vdd -4.5 t0 -3.6 t1 -2.7 t2 -1.8 t3 -0.9 t4 0 a0 0.9 a1 1.8 a2 2.7 a3 3.6 mn 5.4 outp 6.3 vin 7.2}
+# corridor between the bank halves, with a static net between any two of
+# the resonator's nodes
+set corridor {outn -7.2 t0 -6.3 vip -5.4 t1 -4.5 mp -3.6 t2 -2.7 vdd -1.8 t3 -0.9 t4 0 a0 0.9 a1 1.8 a2 2.7 mn 3.6 a3 4.5 vin 5.4 outp 7.2}
 set inner 8.5
 
 # Op-amp rows from y = 0
@@ -37,16 +38,16 @@ set left_caps [list \
     [list $fixed $fixed 1 1 vip outn] \
     [list $fixed $fixed 1 1 vip mp] \
     [list $fixed $fixed 1 1 vip mp] \
-    [list $small $small 22 5 o1n zp] \
-    [list 5 5 1 1 outp cms] \
+    [list $small $small 22 5 o1p zn] \
+    [list 5 5 1 1 outn cms] \
     [list 5 2 1 1 cms vcm]]
 set right_caps [list \
     [list $small $small 3 3 vin outn] \
     [list $fixed $fixed 1 1 vin outp] \
     [list $fixed $fixed 1 1 vin mn] \
     [list $fixed $fixed 1 1 vin mn] \
-    [list $small $small 22 5 o1p zn] \
-    [list 5 5 1 1 outn cms]]
+    [list $small $small 22 5 o1n zp] \
+    [list 5 5 1 1 outp cms]]
 set x [expr {-$inner - 0.8}]
 foreach cap $left_caps {
     lassign $cap w h count columns top bottom

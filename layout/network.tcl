@@ -7,9 +7,9 @@ namespace eval network {}
 proc network::resistors {} {
     set high sky130_fd_pr__res_high_po_0p35
     set left [list \
-        [list rc1 $high {l 25.335 nx 63 snake 1} o1c o1n] \
-        [list rs1 $high {l 14.72 nx 3 snake 1} cms outp] \
-        [list rz1 sky130_fd_pr__res_high_po_1p41 {l 5} zp outp] \
+        [list rc2 $high {l 25.335 nx 63 snake 1} o1c o1p] \
+        [list rs2 $high {l 14.72 nx 3 snake 1} cms outn] \
+        [list rz2 sky130_fd_pr__res_high_po_1p41 {l 5} zn outn] \
         [list rg1 sky130_fd_pr__res_generic_po {w 4 l 0.5 lmin 0.5} gp vip] \
         [list r1p $high {l 3.05} vip outn] \
         [list r2pa $high {l 3.05} mp outp] \
@@ -21,9 +21,9 @@ proc network::resistors {} {
         [list r2na $high {l 3.05} mn outn] \
         [list r1n $high {l 3.05} vin outp] \
         [list rg2 sky130_fd_pr__res_generic_po {w 4 l 0.5 lmin 0.5} gn vin] \
-        [list rz2 sky130_fd_pr__res_high_po_1p41 {l 5} zn outn] \
-        [list rs2 $high {l 14.72 nx 3 snake 1} cms outn] \
-        [list rc2 $high {l 25.335 nx 63 snake 1} o1c o1p]]
+        [list rz1 sky130_fd_pr__res_high_po_1p41 {l 5} zp outp] \
+        [list rs1 $high {l 14.72 nx 3 snake 1} cms outp] \
+        [list rc1 $high {l 25.335 nx 63 snake 1} o1c o1n]]
     return [list $left $right]
 }
 

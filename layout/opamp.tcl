@@ -5,6 +5,8 @@ namespace eval opamp {}
 # Device rows of the op-amp, bottom to top: nfet row 1 (sinks and output
 # stage), nfet row 2 (input pair, cascode, CMFB pair), pfet row (loads and
 # output pfets). The decoder of the banks sits at the ends of rows 1 and 3.
+# The rows are listed with the outp side first and then reversed, so that
+# outn comes out on the left next to the banks that take it.
 proc opamp::specs {} {
     set n sky130_fd_pr__nfet_01v8
     set nl sky130_fd_pr__nfet_01v8_lvt
@@ -78,7 +80,7 @@ proc opamp::specs {} {
         [list m10a $pl 28 1.4 10 vbp [$a vdd outn 10]] \
         $ptap \
         [list m10b $pl 28 1.4 10 vbp [$a outn vdd 10]] $ptap]
-    return [list $row1 $row2 $row3 $ndecoder $pdecoder]
+    return [list [lreverse $row1] [lreverse $row2] [lreverse $row3] $ndecoder $pdecoder]
 }
 
 # Draw the three rows and their channels from y upwards, centred on x = 0.
