@@ -61,6 +61,10 @@ foreach cap $right_caps {
 }
 set base [expr {$mim_y + $fixed + 0.4 + 3.2}]
 
+# Sense resistors of the CMFB under the capacitors
+network::snake rc2 [expr {-$inner - 45.0}] [expr {$chr2_top + 0.4}] o1c o1p chr2
+network::snake rc1 [expr {$inner + 45.0}] [expr {$chr2_top + 0.4}] o1c o1n chr2
+
 # Spines through the corridor, then the op-amp's own
 foreach {net x} $corridor {
     set from [expr {$net in {vip vin mp mn} ? $top_opamp : 0}]

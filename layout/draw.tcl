@@ -76,11 +76,16 @@ proc draw::contacts {cell} {
     set handle [open $cell.mag r]
     set layer ""
     set found [dict create]
+
+    # A view written without a magscale line is in 10 nm units
+    set unit 0.01
     while {[gets $handle line] >= 0} {
-        if {[regexp {^<< (\S+) >>} $line all name]} {
+        if {[regexp {^magscale (\d+) (\d+)} $line all numerator denominator]} {
+            set unit [expr {0.01 * $numerator / double($denominator)}]
+        } elseif {[regexp {^<< (\S+) >>} $line all name]} {
             set layer $name
         } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line all x1 y1 x2 y2]} {
-            dict lappend found $layer [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+            dict lappend found $layer [list [expr {$x1 * $unit}] [expr {$y1 * $unit}] [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
         }
     }
     close $handle

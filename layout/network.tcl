@@ -7,7 +7,6 @@ namespace eval network {}
 proc network::resistors {} {
     set high sky130_fd_pr__res_high_po_0p35
     set left [list \
-        [list rc2 $high {l 25.335 nx 63 snake 1} o1c o1p] \
         [list rs2 $high {l 14.72 nx 3 snake 1} cms outn] \
         [list rz2 sky130_fd_pr__res_high_po_1p41 {l 5} zn outn] \
         [list rg1 sky130_fd_pr__res_generic_po {w 4 l 0.5 lmin 0.5} gp vip] \
@@ -22,9 +21,37 @@ proc network::resistors {} {
         [list r1n $high {l 3.05} vin outp] \
         [list rg2 sky130_fd_pr__res_generic_po {w 4 l 0.5 lmin 0.5} gn vin] \
         [list rz1 sky130_fd_pr__res_high_po_1p41 {l 5} zp outp] \
-        [list rs1 $high {l 14.72 nx 3 snake 1} cms outp] \
-        [list rc1 $high {l 25.335 nx 63 snake 1} o1c o1n]]
+        [list rs1 $high {l 14.72 nx 3 snake 1} cms outp]]
     return [list $left $right]
+}
+
+# The 1.6 mm CMFB sense resistors, snaked with an even count of segments so
+# that both heads sit at the bottom. They lie under the capacitors.
+proc network::snake {name x y first second below} {
+    set made [draw::make sky130_fd_pr__res_high_po_0p35 l 15.0 nx 106 snake 1 guard 0]
+    lassign $made cell found
+    set low 1e9
+    set left 1e9
+    set right -1e9
+    dict for {layer rects} $found {
+        if {$layer in {checkpaint properties}} {
+            continue
+        }
+        foreach r $rects {
+            set low [expr {min($low, [lindex $r 1])}]
+            set left [expr {min($left, [lindex $r 0])}]
+            set right [expr {max($right, [lindex $r 2])}]
+        }
+    }
+    set device [draw::place $name $made [expr {$x - ($left + $right) / 2.0}] [expr {$y - $low}]]
+    foreach head [dict get $device head] net [list $first $second] {
+        lassign $head x1 y1 x2 y2
+        set cx [expr {($x1 + $x2) / 2.0}]
+        draw::rect li $x1 $y1 $x2 $y2
+        draw::rect mcon [expr {$cx - 0.085}] [expr {$y1 + 0.2}] [expr {$cx + 0.085}] [expr {$y2 - 0.2}]
+        draw::rect m1 [expr {$cx - 0.145}] [expr {$y1 + 0.14}] [expr {$cx + 0.145}] [expr {$y2 - 0.14}]
+        rows::pin $below $net $cx [expr {($y1 + $y2) / 2.0}]
+    }
 }
 
 # Size of a resistor group: total width and height from lower to upper head
