@@ -12,8 +12,8 @@ snap internal
 # Spines of the nets that run from the op-amp to the banks, in the free
 # corridor between the bank halves, with a static net between any two of
 # the resonator's nodes
-set corridor {outn -7.2 t0 -6.3 vip -5.4 t1 -4.5 mp -3.6 t2 -2.7 vdd -1.8 t3 -0.9 t4 0 a0 0.9 a1 1.8 a2 2.7 mn 3.6 a3 4.5 vin 5.4 outp 7.2}
-set inner 8.5
+set corridor {outn -10.2 t0 -8.7 vip -7.2 t1 -5.7 mp -4.2 t2 -2.7 vdd -1.8 t3 -0.9 t4 0 a0 0.9 a1 1.8 a2 2.7 mn 4.2 a3 5.7 vin 7.2 outp 10.2}
+set inner 11.5
 
 # Op-amp rows from y = 0
 lassign [opamp::draw 0 {6.4 6 5 4 6 8}] channels top_opamp
