@@ -143,7 +143,7 @@ proc bank::slot_width {slot} {
         set columns [expr {int(ceil([dict get $slot units] / double($rows_e)))}]
         set mim [expr {$columns * ($unit_e + $mim_space) - $mim_space}]
     }
-    return [expr {max($front, $mim + 0.4) + 1.2}]
+    return [expr {max($front + 0.5, $mim + 1.6)}]
 }
 
 # One capacitor unit: the plate and a narrow top contact down its middle.
@@ -184,7 +184,7 @@ proc bank::slot {slot x1 x2 base side tracks strap_top} {
         set dummy_width 0
     }
     set inner [expr {$side < 0 ? $x2 : $x1}]
-    set switch_x [expr {$inner + $side * (0.6 + $switch_width / 2.0)}]
+    set switch_x [expr {$inner + $side * (0.25 + $switch_width / 2.0)}]
     set switch [transistor ms_$name$side n $switch_x $base $finger $fingers]
     columns $switch [expr {$base + $track_local}] [expr {$base + $track_vg}]
     set stub [gate $switch $gate_y]
@@ -212,11 +212,8 @@ proc bank::slot {slot x1 x2 base side tracks strap_top} {
     gate $pfet $gate_y
     set plocal [list [lindex [lindex [dict get $pfet sd] 0] 0] [lindex [lindex [dict get $pfet sd] end] 2]]
 
-    # Local switch nodes up to the bottom plate
     lassign $local lx1 lx2
-    draw::wire m2 0.36 $lx1 [expr {$base + $track_local}] $lx2 [expr {$base + $track_local}]
     lassign $plocal px1 px2
-    draw::wire m2 0.36 $px1 [expr {$base + $ptrack_local}] $px2 [expr {$base + $ptrack_local}]
 
     # Capacitor units in columns, filled from the bottom
     # Rows leave a gap at the pfet track for its via to the plate
@@ -246,11 +243,24 @@ proc bank::slot {slot x1 x2 base side tracks strap_top} {
     }
     set used_rows [expr {min($units, $rows)}]
     set plate_top [expr {max($bottom + $used_rows * $step - $mim_space + 0.2, $base + $ptrack_local + 0.4)}]
-    set plate_left [expr {min($left - 0.2, $lx1, $px1)}]
-    set plate_right [expr {max($left + $columns * $step - $mim_space + 0.2, $lx2, $px2)}]
+    set plate_left [expr {$left - 0.2}]
+    set plate_right [expr {$left + $columns * $step - $mim_space + 0.2}]
     draw::rect m3 $plate_left [expr {$base + 0.7}] $plate_right $plate_top
-    draw::via via2 [expr {($lx1 + $lx2) / 2.0}] [expr {$base + $track_local}]
-    draw::via via2 [expr {($px1 + $px2) / 2.0}] [expr {$base + $ptrack_local}]
+
+    # Local switch nodes run in metal2 to a via under the nearest column
+    foreach {span y} [list [list $lx1 $lx2] $track_local [list $px1 $px2] $ptrack_local] {
+        lassign $span sx1 sx2
+        set centre [expr {($sx1 + $sx2) / 2.0}]
+        set via_x [expr {$left + $size / 2.0}]
+        for {set column 1} {$column < $columns} {incr column} {
+            set candidate [expr {$left + $column * $step + $size / 2.0}]
+            if {abs($candidate - $centre) < abs($via_x - $centre)} {
+                set via_x $candidate
+            }
+        }
+        draw::wire m2 0.36 [expr {min($sx1, $via_x)}] [expr {$base + $y}] [expr {max($sx2, $via_x)}] [expr {$base + $y}]
+        draw::via via2 $via_x [expr {$base + $y}]
+    }
     return [list $plate_left $plate_right]
 }
 
