@@ -17,13 +17,12 @@ namespace eval bank {
     variable ptrack_x 18.1
     variable ptrack_m 18.1
     variable ptrack_vdd 19.3
-    variable top 19.8
     variable unit_c 2.645
     variable unit_e 1.42
     variable mim_space 0.845
     variable rows_c 12
     variable rows_e 18
-    variable generators {n sky130_fd_pr__nfet_01v8_lvt p sky130_fd_pr__pfet_01v8 l sky130_fd_pr__nfet_01v8}
+    variable generators {n sky130_fd_pr__nfet_01v8_lvt p sky130_fd_pr__pfet_01v8}
 }
 
 # Track height of a gate net in the band
@@ -89,16 +88,9 @@ proc bank::columns {device even_y odd_y} {
     return $xs
 }
 
-# Span of a device in x
-proc bank::span {device} {
-    lassign [dict get $device bbox] x1 - x2
-    return [list $x1 $x2]
-}
-
-# Width of a device drawn at the origin, found by a trial placement
-proc bank::width {kind width fingers} {
-    set pitch 0.55
-    return [expr {$fingers * $pitch + 0.41}]
+# Width of a switch-row transistor, 0.55 um a finger
+proc bank::width {fingers} {
+    return [expr {$fingers * 0.55 + 0.41}]
 }
 
 # Devices and capacitor units of every slot of one bank. A slot holds the
@@ -131,10 +123,10 @@ proc bank::slot_width {slot} {
     variable rows_c
     variable rows_e
     lassign [dict get $slot switch] - fingers
-    set front [width n 0 $fingers]
+    set front [width $fingers]
     if {[dict get $slot dummy] ne {}} {
         lassign [dict get $slot dummy] - dummy_fingers
-        set front [expr {$front + 0.4 + [width n 0 $dummy_fingers]}]
+        set front [expr {$front + 0.4 + [width $dummy_fingers]}]
     }
     if {[dict get $slot type] eq "c"} {
         set columns [expr {int(ceil([dict get $slot units] / double($rows_c)))}]
@@ -175,11 +167,11 @@ proc bank::slot {slot x1 x2 base side tracks strap_top} {
 
     # Switch and dummy, switch towards the axis
     lassign [dict get $slot switch] finger fingers
-    set switch_width [width n 0 $fingers]
+    set switch_width [width $fingers]
     set dummy [dict get $slot dummy]
     if {$dummy ne {}} {
         lassign $dummy dummy_finger dummy_fingers
-        set dummy_width [width n 0 $dummy_fingers]
+        set dummy_width [width $dummy_fingers]
     } else {
         set dummy_width 0
     }
@@ -300,7 +292,6 @@ proc bank::half {side base inner} {
     variable pwell_top
     variable pfet_bottom
     variable nfet_bottom
-    variable top
 
     # Tap slot next to the decoder, then one at most every 20 um
     set x [expr {$inner + $side * 2.0}]

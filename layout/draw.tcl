@@ -59,16 +59,6 @@ proc draw::via {kind x y} {
     }
 }
 
-# Stack vias from one metal up to another at a point
-proc draw::stack {from to x y} {
-    set kinds {li mcon m1 via1 m2 via2 m3 via3 m4 via4 m5}
-    set start [lsearch $kinds $from]
-    set stop [lsearch $kinds $to]
-    for {set index [expr {$start + 1}]} {$index < $stop} {incr index 2} {
-        via [lindex $kinds $index] $x $y
-    }
-}
-
 # Read the contacts of a generated cell from its saved view. Returns a dict
 # of layer name to a list of rectangles in um, in the cell's own frame.
 proc draw::contacts {cell} {
@@ -120,20 +110,14 @@ proc draw::contact_span {made} {
     return [list $low $high]
 }
 
-# Place a generated device with its origin at (x, y). A flip of "h" mirrors
-# it about its vertical axis. Returns a dict with the absolute rectangles of
-# its contacts: sd (diffusion contacts, left to right), gate (poly
-# contacts), head (resistor ends), taps, mim, and bbox.
-proc draw::place {name made x y {flip ""}} {
+# Place a generated device with its origin at (x, y). Returns a dict with
+# the absolute rectangles of its contacts: sd (diffusion contacts, left to
+# right), gate (poly contacts), head (resistor ends), taps, mim, and bbox.
+proc draw::place {name made x y} {
     lassign $made cellname found
     box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    if {$flip eq "h"} {
-        getcell $cellname h child 0 0
-    } else {
-        getcell $cellname child 0 0
-    }
+    getcell $cellname child 0 0
     identify $name
-    set sign [expr {$flip eq "h" ? -1 : 1}]
     set result [dict create cell $cellname]
     foreach {group layers} {sd {ndiffc pdiffc} gate {polycont} head {xpolycontact} taps {psubdiffcont nsubdiffcont} mim {mimcap}} {
         set rects {}
@@ -141,9 +125,7 @@ proc draw::place {name made x y {flip ""}} {
             if {[dict exists $found $layer]} {
                 foreach r [dict get $found $layer] {
                     lassign $r x1 y1 x2 y2
-                    set xa [expr {$x + $sign * $x1}]
-                    set xb [expr {$x + $sign * $x2}]
-                    lappend rects [list [expr {min($xa, $xb)}] [expr {$y + $y1}] [expr {max($xa, $xb)}] [expr {$y + $y2}]]
+                    lappend rects [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
                 }
             }
         }
@@ -156,13 +138,3 @@ proc draw::place {name made x y {flip ""}} {
     return $result
 }
 
-# Generate and place in one step
-proc draw::device {name generator x y {flip ""} args} {
-    return [place $name [make $generator {*}$args] $x $y $flip]
-}
-
-# Centre of a rectangle
-proc draw::centre {r} {
-    lassign $r x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-}

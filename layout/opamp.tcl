@@ -1,4 +1,4 @@
-# Op-amp, decoder and resistors
+# Op-amp and decoder rows
 
 namespace eval opamp {}
 
@@ -120,9 +120,3 @@ proc opamp::draw {y heights} {
     return [list $channels [expr {$c3 + $h3}] $y1 $y2 $y3]
 }
 
-# Route every channel of the op-amp
-proc opamp::route {channels} {
-    foreach {channel y1 y2} $channels {
-        rows::route $channel $y1 $y2
-    }
-}
