@@ -67,6 +67,7 @@ chaband needs the machine's `signoff` command, ngspice, xschem and the sky130A P
 |---|---|
 | `make` | Netlists the xschem leaf cells into `build/xschem/` |
 | `make sim` | Runs the modulator testbench at the typical corner and prints its SNDR and power |
+| `make layout` | Draws the resonator core in Magic into `build/layout/` (the view, its GDS and the LVS schematic) |
 | `make check` | Runs the Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 `.ci/run` installs the Python packages (`requirements.txt`) and calls `make check`.
@@ -80,5 +81,6 @@ chaband needs the machine's `signoff` command, ngspice, xschem and the sky130A P
 | `benches/` | ngspice testbenches, the host's iref generator and the tuning search |
 | `chaband/` | Python: spectrum, coefficient solve, loop, tuning pick, ngspice reader, modulator post-processing |
 | `tests/` | pytest tests of the Python code, with their inputs in `tests/cases/` |
-| `signoff/` | The sign-off configuration, the locked limits and the open items |
-| `doc/` | Design review (`design_review.rst`) and design failures (`failures.md`) |
+| `layout/` | Magic Tcl scripts that draw the resonator core, and its planted layout fault |
+| `signoff/` | The sign-off configurations, the locked limits and the open items |
+| `doc/` | Design review (`design_review.rst`), design failures (`failures.md`) and the core layout picture with its generator |
