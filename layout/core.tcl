@@ -38,7 +38,6 @@ set left_caps [list \
     [list $fixed $fixed 1 1 vip outn] \
     [list $fixed $fixed 1 1 vip mp] \
     [list $fixed $fixed 1 1 vip mp] \
-    [list $small $small 22 5 o1p zn] \
     [list 5 5 1 1 outn cms] \
     [list 5 2 1 1 cms vcm]]
 set right_caps [list \
@@ -46,7 +45,6 @@ set right_caps [list \
     [list $fixed $fixed 1 1 vin outp] \
     [list $fixed $fixed 1 1 vin mn] \
     [list $fixed $fixed 1 1 vin mn] \
-    [list $small $small 22 5 o1n zp] \
     [list 5 5 1 1 outp cms]]
 set x [expr {-$inner - 0.8}]
 foreach cap $left_caps {
@@ -61,9 +59,23 @@ foreach cap $right_caps {
 }
 set base [expr {$mim_y + $fixed + 0.4 + 3.2}]
 
-# Sense resistors of the CMFB under the capacitors
-network::snake rc2 [expr {-$inner - 45.0}] [expr {$chr2_top + 0.4}] o1c o1p chr2
-network::snake rc1 [expr {$inner + 45.0}] [expr {$chr2_top + 0.4}] o1c o1n chr2
+# Miller capacitors beside the input pair, over the free ends of its row.
+# No spine may pass under them.
+set row2 [lindex [opamp::specs] 1]
+set half_row [expr {[rows::width $row2 0.6] / 2.0}]
+set ch2_bottom [lindex $channels [expr {[lsearch $channels ch2] + 1}]]
+set miller_width [network::capacitor_width $small 22 5]
+set miller_y [expr {$ch2_bottom + 1.4}]
+foreach {x top bottom} [list [expr {-$half_row - 1.5 - $miller_width}] o1p zn [expr {$half_row + 1.5}] o1n zp] {
+    network::capacitor $x $miller_y $small $small 22 5 $top $bottom ch2
+    rows::block $x [expr {$miller_y - 1.0}] [expr {$x + $miller_width}] [expr {$miller_y + 18.0}]
+}
+
+# Sense resistors of the CMFB under the capacitors. Their inner heads sit in
+# the corridor and their outer heads beyond the resistor row, so that no
+# head meets a resistor's pin in the channel between them.
+network::snake rc2 [expr {-$inner - 43.0}] [expr {$chr2_top + 0.4}] o1c o1p chr2
+network::snake rc1 [expr {$inner + 43.0}] [expr {$chr2_top + 0.4}] o1c o1n chr2
 
 # Spines through the corridor, then the op-amp's own
 foreach {net x} $corridor {

@@ -4,6 +4,15 @@ namespace eval rows {
     variable pitch 0.6
     variable spines [dict create]
     variable pins [dict create]
+    variable blocked {}
+}
+
+# Keep spines out of a rectangle, such as the area under a capacitor
+proc rows::block {x1 y1 x2 y2} {
+    variable blocked
+    for {set x $x1} {$x <= $x2 + 0.8} {set x [expr {$x + 0.8}]} {
+        lappend blocked [list $x $y1 $y2]
+    }
 }
 
 # Net names for the columns of a device whose columns alternate
@@ -215,7 +224,8 @@ proc rows::spines {channels} {
             dict lappend reach $net [list $x $y1 $y2]
         }
     }
-    set taken {}
+    variable blocked
+    set taken $blocked
     dict for {net list} $spines {
         foreach spine $list {
             lappend taken $spine
