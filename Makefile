@@ -33,7 +33,7 @@ layout: netlists build/layout/core.mag build/layout/core.spice
 build/layout/core.mag: $(wildcard layout/*.tcl) | tools
 	@mkdir -p build/layout
 	@echo "drawing the core in magic"
-	cd build/layout && rm -f *.mag *.ext && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl > core.log 2>&1
+	cd build/layout && rm -f *.mag *.ext && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl < /dev/null > core.log 2>&1; grep '^core:' core.log || true
 	@test -s $@ || { echo "magic wrote no core, see build/layout/core.log"; exit 1; }
 
 build/layout/core.spice: spice/core.spice build/xschem/opamp.spice build/xschem/cap_bank.spice

@@ -151,7 +151,7 @@ proc bank::unit {x y width {height ""}} {
     draw::rect m4 [expr {$cx - 0.205}] [expr {$y + 0.195}] [expr {$cx + 0.205}] [expr {$y + $height - 0.195}]
 }
 
-# Draw one slot between x1 and x2. Returns the x of its switch-side edge.
+# Draw one slot between x1 and x2. Returns the x extent of its bottom plate.
 proc bank::slot {slot x1 x2 base side tracks strap_top} {
     variable unit_c
     variable unit_e
@@ -278,7 +278,7 @@ proc bank::taps {x base} {
     draw::via via1 $x [expr {$base + $ptrack_vdd}]
 }
 
-# One half of the bank band, from inner (next to the decoder) outwards.
+# One half of the bank band, from inner (next to the corridor) outwards.
 # Bank a (C1, top plates on the crossed output) sits inner, bank c (C2, top
 # plates on m) outer. Returns the x of the outer edge.
 proc bank::half {side base inner} {
@@ -293,7 +293,7 @@ proc bank::half {side base inner} {
     variable pfet_bottom
     variable nfet_bottom
 
-    # Tap slot next to the decoder, then one at most every 20 um
+    # Tap slot next to the corridor, then one at most every 20 um
     set x [expr {$inner + $side * 2.0}]
     taps $x $base
     set x [expr {$x + $side * 0.4}]

@@ -16,9 +16,11 @@ set corridor {outn -10.2 t0 -8.7 vip -7.2 t1 -5.7 mp -4.2 t2 -2.7 vdd -1.8 t3 -0
 set inner 11.5
 
 # Op-amp rows from y = 0
+puts "core: op-amp and decoder rows"
 lassign [opamp::draw 0 {6.4 6 5 4 6 8}] channels top_opamp
 
 # Resistor row between two channels, the halves outside the corridor
+puts "core: resistors and capacitors"
 set resistor_bottom [expr {$top_opamp + 7.0}]
 lassign [network::resistors] left right
 lassign [network::measure $left] width_left height_left
@@ -78,6 +80,7 @@ network::snake rc2 [expr {-$inner - 43.0}] [expr {$chr2_top + 0.4}] o1c o1p chr2
 network::snake rc1 [expr {$inner + 43.0}] [expr {$chr2_top + 0.4}] o1c o1n chr2
 
 # Spines through the corridor, then the op-amp's own
+puts "core: spines and channels"
 foreach {net x} $corridor {
     set from [expr {$net in {vip vin mp mn} ? $top_opamp : 0}]
     rows::spine $net $x $from [expr {$base + $bank::ptrack_vdd + 0.3}]
@@ -88,6 +91,7 @@ foreach {channel y1 y2} $channels {
 }
 
 # Bank halves and their gate tracks across the band
+puts "core: tuning banks"
 set outer [bank::half -1 $base -$inner]
 bank::half 1 $base $inner
 foreach net $bank::gate_tracks {
@@ -126,7 +130,8 @@ foreach {port net} $ports {
     incr index
 }
 
-# Save the core and the GDS that signoff judges
+# Save the core, and its GDS for the picture
+puts "core: writing build/layout/core.mag"
 select clear
 writeall force
 save core
