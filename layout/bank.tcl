@@ -256,6 +256,38 @@ proc bank::slot {slot x1 x2 base side tracks strap_top} {
     return [list $plate_left $plate_right]
 }
 
+# A dummy column of capacitor units at an end of the array, its plates
+# shorted by a via from the top strip down to the bottom plate. Returns its
+# width.
+proc bank::dummy {x base side type} {
+    variable unit_c
+    variable unit_e
+    variable mim_space
+    variable rows_c
+    variable rows_e
+    if {$type eq "c"} {
+        set size $unit_c
+        set rows $rows_c
+        set bottom [expr {$base + 3.96}]
+    } else {
+        set size $unit_e
+        set rows $rows_e
+        set bottom [expr {$base + 2.0675}]
+    }
+    set step [expr {$size + $mim_space}]
+    set width [expr {$size + 0.4 + 1.2}]
+    set left [expr {min($x, $x + $side * $width) + 0.8}]
+    for {set row 0} {$row < $rows} {incr row} {
+        unit $left [expr {$bottom + $row * $step}] $size
+    }
+    set top [expr {$bottom + $rows * $step - $mim_space}]
+    draw::rect m3 [expr {$left - 0.2}] [expr {$base + 0.7}] [expr {$left + $size + 0.2}] [expr {$top + 0.2}]
+    set cx [expr {$left + $size / 2.0}]
+    draw::rect m4 [expr {$cx - 0.205}] [expr {$base + 1.3}] [expr {$cx + 0.205}] [expr {$top - 0.2}]
+    draw::via via3 $cx [expr {$base + 1.5}]
+    return $width
+}
+
 # Well taps across the band: a p-tap on the virtual ground in the switch row
 # and an n-tap on vdd in the pfet row
 proc bank::taps {x base} {
@@ -298,6 +330,9 @@ proc bank::half {side base inner} {
     taps $x $base
     set x [expr {$x + $side * 0.4}]
     set last_tap $x
+
+    # Dummy column at the inner end of the array
+    set x [expr {$x + $side * [dummy $x $base $side c]}]
     set edges [dict create]
     foreach bank {a c} top_net {x m} {
         set tracks [dict create top_net_y [expr {$base + [set track_$top_net]}] ptop_net_y [expr {$base + [set ptrack_$top_net]}]]
@@ -312,6 +347,11 @@ proc bank::half {side base inner} {
             set next [expr {$x + $side * $width}]
             slot $slot [expr {min($x, $next)}] [expr {max($x, $next)}] $base $side $tracks [expr {$bank eq "a" ? 46.2 : 47.2}]
             set x $next
+        }
+
+        # Dummy column at the outer end of the array
+        if {$bank eq "c"} {
+            set x [expr {$x + $side * [dummy $x $base $side e]}]
         }
         dict set edges $bank [list $first $x]
 
