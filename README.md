@@ -61,25 +61,25 @@ Each modulator run of 560 periods took 24 to 26 minutes of one core, with seven 
 
 ## Resonator core layout
 
-The core is drawn by `layout/core.tcl` in Magic with the PDK's device generators, and `make layout` writes it to `build/layout/core.mag` with its GDS. The op-amp fills three rows at the bottom: the nfet sinks and output stage, the input pair with its cascode and the CMFB pair, and the pfet loads with the output pfets. The decoder of the banks sits at the left end of the first and third rows. The input pair is one 18-finger device, interdigitated ABBAABBA in finger pairs, with a shorted dummy finger at each end. Above the op-amp come the row of resistors, the fixed capacitors over the CMFB sense resistors, and the two halves of the tuning bank, the vip side on the left and the vin side on the right. Each half keeps its switches in an isolated p-well on its virtual ground, under the capacitor units of each bit. The nets between the op-amp and the banks run as metal3 spines in a corridor on the axis, with a static net between any two of the resonator's nodes. `doc/core_layout.png` shows the result, drawn by `doc/layout_png.py`.
+The core is drawn by `layout/core.tcl` in Magic with the PDK's device generators, and `make layout` writes it to `build/layout/core.mag` with its GDS. The op-amp fills three rows at the bottom: the nfet sinks and output stage, the input pair with its cascode and the CMFB pair, and the pfet loads with the output pfets. The decoder of the banks sits at the left end of the first and third rows. The input pair is one 18-finger device, interdigitated ABBAABBA in finger pairs, with a shorted dummy finger at each end. Above the op-amp come the row of resistors, the fixed capacitors over the CMFB sense resistors, and the two halves of the tuning bank, the vip side on the left and the vin side on the right. Each half keeps its switches in an isolated p-well on its virtual ground, under the capacitor units of each bit, with a shorted dummy column of units at each end of its array. The R1 and R2 units of each half stand in one row with a shorted dummy unit at each end. The nets between the op-amp and the banks run as metal3 spines in a corridor on the axis, with a static net between any two of the resonator's nodes. `doc/core_layout.png` shows the result, drawn by `doc/layout_png.py`.
 
 `signoff/core.toml` signs the core off with DRC, LVS, extraction and the `resonator` testbench (`benches/core_resonator.sp`). The testbench tunes the extracted core alone, with its input resistors, 60 fF on each output, 40 fF on each virtual ground and 20 uA of bias from two host generators. The planted fault `layout/faults/missing_strap_via.patch` leaves out the via that joins the outer banks' top plates to their net, and LVS must fail on it.
 
 | Figure, extracted layout | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Centre error after tuning (within 1%) | -0.38% (code 10) | +0.88% (code 0) | +0.19% (code 23) |
-| Peak at code 0 and code 31 | 47.1, 28.7 MHz | 40.4, 23.6 MHz | 56.7, 35.9 MHz |
-| Signed Q at the chosen code | 8.5 | 7.7 | 10.5 |
+| Centre error after tuning (within 1%) | -0.48% (code 10) | +0.78% (code 0) | +0.08% (code 23) |
+| Peak at code 0 and code 31 | 47.0, 28.7 MHz | 40.3, 23.6 MHz | 56.6, 35.9 MHz |
+| Signed Q at the chosen code | 8.5 | 7.6 | 10.4 |
 
-The core covers 215 by 185 um (39,800 um2). Magic extracts 3.34 pF of wiring capacitance in all, and these loads on the resonator's nodes, against the estimates that the schematic carries:
+The core covers 230 by 185 um (42,500 um2). Magic extracts 3.44 pF of wiring capacitance in all, and these loads on the resonator's nodes, against the estimates that the schematic carries:
 
 | Net | Extracted | Estimate |
 |---|---|---|
-| vip, vin | 178, 181 fF | 35 fF |
-| vop, von | 256, 258 fF | 30 fF |
-| mp, mn | 153, 146 fF | 28 fF |
+| vip, vin | 183, 186 fF | 35 fF |
+| vop, von | 258, 261 fF | 30 fF |
+| mp, mn | 157, 151 fF | 28 fF |
 
-About half of the output load is the metal of the output devices themselves (W = 560 um and 180 um), and the switch wells add 44 fF to each virtual ground. The parasitics move the bank's range down by about 10% against the core's schematic, so ss_cold is tuned at code 0 with no code left above it. Note that Magic gives a transistor whose drain and source are one net the whole diffusion area of that net. The bank's dummies on von and vop carry the output stage's drain area that way, which puts about 30 um2 of junction between each output and its virtual ground in the extracted netlist.
+About half of the output load is the metal of the output devices themselves (W = 560 um and 180 um), and the switch wells add 48 fF to each virtual ground. The parasitics move the bank's range down by about 10% against the core's schematic, so ss_cold is tuned at code 0 with no code left above it. Note that Magic gives a transistor whose drain and source are one net the whole diffusion area of that net. The bank's dummies on von and vop carry the output stage's drain area that way, which puts about 30 um2 of junction between each output and its virtual ground in the extracted netlist.
 
 ## Tools
 
