@@ -325,14 +325,15 @@ proc bank::half {side base inner} {
     variable pfet_bottom
     variable nfet_bottom
 
-    # Tap slot next to the corridor, then one at most every 20 um
-    set x [expr {$inner + $side * 2.0}]
+    # Dummy column at the inner end of the array, then a tap slot, then one
+    # at most every 20 um. The switch well starts at the first tap.
+    set x [expr {$inner + $side * 0.4}]
+    set x [expr {$x + $side * [dummy $x $base $side c]}]
+    set x [expr {$x + $side * 1.6}]
+    set well_inner [expr {$x - $side * 1.6}]
     taps $x $base
     set x [expr {$x + $side * 0.4}]
     set last_tap $x
-
-    # Dummy column at the inner end of the array
-    set x [expr {$x + $side * [dummy $x $base $side c]}]
     set edges [dict create]
     foreach bank {a c} top_net {x m} {
         set tracks [dict create top_net_y [expr {$base + [set track_$top_net]}] ptop_net_y [expr {$base + [set ptrack_$top_net]}]]
@@ -349,8 +350,9 @@ proc bank::half {side base inner} {
             set x $next
         }
 
-        # Dummy column at the outer end of the array
+        # Dummy column at the outer end of the array, outside the well
         if {$bank eq "c"} {
+            set well_outer [expr {$x + $side * 1.2}]
             set x [expr {$x + $side * [dummy $x $base $side e]}]
         }
         dict set edges $bank [list $first $x]
@@ -388,8 +390,8 @@ proc bank::half {side base inner} {
     }
 
     # Isolated well of the switches, its ring, and the pfet well
-    set lo [expr {min($inner, $outer) + 0.4}]
-    set hi [expr {max($inner, $outer) - 0.4}]
+    set lo [expr {min($well_inner, $well_outer)}]
+    set hi [expr {max($well_inner, $well_outer)}]
     draw::rect dnwell $lo [expr {$base + $dnwell_bottom}] $hi [expr {$base + $pwell_top + 1.03}]
     draw::rect nwell [expr {$lo - 0.4}] [expr {$base + $dnwell_bottom - 0.4}] [expr {$hi + 0.4}] [expr {$base + $dnwell_bottom + 1.03}]
     draw::rect nwell [expr {$lo - 0.4}] [expr {$base + $dnwell_bottom - 0.4}] [expr {$lo + 1.03}] [expr {$base + $pwell_top}]
