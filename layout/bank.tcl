@@ -22,6 +22,8 @@ namespace eval bank {
     variable mim_space 0.845
     variable rows_c 12
     variable rows_e 18
+    variable strap_inner 45.9
+    variable strap_outer 48.4
     variable generators {n sky130_fd_pr__nfet_01v8_lvt p sky130_fd_pr__pfet_01v8}
 }
 
@@ -324,6 +326,8 @@ proc bank::half {side base inner} {
     variable pwell_top
     variable pfet_bottom
     variable nfet_bottom
+    variable strap_inner
+    variable strap_outer
 
     # Dummy column at the inner end of the array, then a tap slot, then one
     # at most every 20 um. The switch well starts at the first tap.
@@ -346,7 +350,7 @@ proc bank::half {side base inner} {
                 set last_tap $x
             }
             set next [expr {$x + $side * $width}]
-            slot $slot [expr {min($x, $next)}] [expr {max($x, $next)}] $base $side $tracks [expr {$bank eq "a" ? 46.2 : 47.2}]
+            slot $slot [expr {min($x, $next)}] [expr {max($x, $next)}] $base $side $tracks [expr {($bank eq "a" ? $strap_inner : $strap_outer) + 0.3}]
             set x $next
         }
 
@@ -375,11 +379,11 @@ proc bank::half {side base inner} {
             draw::wire m2 0.36 $start [expr {$base + $y}] $stack_x [expr {$base + $y}]
         }
         if {$bank eq "a"} {
-            draw::wire m4 0.6 $stack_x [expr {$base + [set track_$top_net]}] $stack_x [expr {$base + 45.9}]
-            draw::rect m4 $first [expr {$base + 45.6}] [expr {$stack_x + $side * 0.3}] [expr {$base + 46.2}]
+            draw::wire m4 0.6 $stack_x [expr {$base + [set track_$top_net]}] $stack_x [expr {$base + $strap_inner}]
+            draw::rect m4 $first [expr {$base + $strap_inner - 0.3}] [expr {$stack_x + $side * 0.3}] [expr {$base + $strap_inner + 0.3}]
         } else {
-            draw::wire m4 0.6 $stack_x [expr {$base + [set track_$top_net]}] $stack_x [expr {$base + 46.9}]
-            draw::rect m4 $inner [expr {$base + 46.6}] [expr {$stack_x + $side * 0.3}] [expr {$base + 47.2}]
+            draw::wire m4 0.6 $stack_x [expr {$base + [set track_$top_net]}] $stack_x [expr {$base + $strap_outer}]
+            draw::rect m4 $inner [expr {$base + $strap_outer - 0.3}] [expr {$stack_x + $side * 0.3}] [expr {$base + $strap_outer + 0.3}]
         }
     }
     set outer $x

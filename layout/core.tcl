@@ -111,9 +111,10 @@ foreach {net y side} [list vip $bank::track_vg -1 outn $bank::track_x -1 outn $b
 # Straps of the outer banks down into the corridor
 foreach {net side} {mp -1 mn 1} {
     set x [dict get $corridor $net]
-    draw::rect m4 [expr {$side * $inner}] [expr {$base + 46.6}] $x [expr {$base + 47.2}]
-    draw::wire m3 0.4 $x [expr {$base + $bank::ptrack_vdd}] $x [expr {$base + 46.9}]
-    draw::via via3 $x [expr {$base + 46.9}]
+    set y [expr {$base + $bank::strap_outer}]
+    draw::rect m4 [expr {$side * $inner}] [expr {$y - 0.3}] $x [expr {$y + 0.3}]
+    draw::wire m3 0.4 $x [expr {$base + $bank::ptrack_vdd}] $x $y
+    draw::via via3 $x $y
 }
 set y [expr {$base + $bank::ptrack_vdd}]
 draw::wire m2 0.36 -$inner $y $inner $y
