@@ -67,19 +67,19 @@ The core is drawn by `layout/core.tcl` in Magic with the PDK's device generators
 
 | Figure, extracted layout | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Centre error after tuning (within 1%) | -0.45% (code 10) | +0.80% (code 0) | +0.13% (code 23) |
-| Peak at code 0 and code 31 | 47.0, 28.7 MHz | 40.3, 23.6 MHz | 56.6, 35.9 MHz |
-| Signed Q at the chosen code | 8.4 | 7.6 | 10.4 |
+| Centre error after tuning (within 1%) | -0.32% (code 10) | +0.94% (code 0) | +0.25% (code 23) |
+| Peak at code 0 and code 31 | 47.1, 28.7 MHz | 40.4, 23.6 MHz | 56.7, 35.9 MHz |
+| Signed Q at the chosen code | 8.5 | 7.6 | 10.5 |
 
-The core covers 230 by 185 um (42,500 um2). Magic extracts 3.40 pF of wiring capacitance in all, and these loads on the resonator's nodes, against the estimates that the schematic carries:
+The core covers 230 by 186 um (42,800 um2). Magic extracts 3.40 pF of wiring capacitance in all, and these loads on the resonator's nodes, against the estimates that the schematic carries:
 
 | Net | Extracted | Estimate |
 |---|---|---|
 | vip, vin | 179, 182 fF | 35 fF |
-| vop, von | 257, 260 fF | 30 fF |
-| mp, mn | 157, 151 fF | 28 fF |
+| vop, von | 255, 258 fF | 30 fF |
+| mp, mn | 155, 149 fF | 28 fF |
 
-About half of the output load is the metal of the output devices themselves (W = 560 um and 180 um), and the switch wells add 44 fF to each virtual ground. The parasitics move the bank's range down by about 10% against the core's schematic, so ss_cold is tuned at code 0 with no code left above it. Note that Magic gives a transistor whose drain and source are one net the whole diffusion area of that net. The bank's dummies on von and vop carry the output stage's drain area that way, which puts about 30 um2 of junction between each output and its virtual ground in the extracted netlist.
+About half of the output load is the metal of the output devices themselves (W = 560 um and 180 um), and the switch wells add 44 fF to each virtual ground. The parasitics move the bank's range down by about 10% against the core's schematic, so ss_cold is tuned at code 0 with no code left above it, and its step of 2.1% there leaves the nearest code close to the 1% limit. Note that Magic gives a transistor whose drain and source are one net the whole diffusion area of that net. The bank's dummies on von and vop carry the output stage's drain area that way, which puts about 30 um2 of junction between each output and its virtual ground in the extracted netlist.
 
 ## Tools
 
