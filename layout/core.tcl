@@ -40,14 +40,14 @@ set left_caps [list \
     [list $fixed $fixed 1 1 vip outn] \
     [list $fixed $fixed 1 1 vip mp] \
     [list $fixed $fixed 1 1 vip mp] \
-    [list 5 5 1 1 outn cms] \
+    [list 4.5 4.5 1 1 outn cms] \
     [list 5 2 1 1 cms vcm]]
 set right_caps [list \
     [list $small $small 3 3 vin outn] \
     [list $fixed $fixed 1 1 vin outp] \
     [list $fixed $fixed 1 1 vin mn] \
     [list $fixed $fixed 1 1 vin mn] \
-    [list 5 5 1 1 outp cms]]
+    [list 4.5 4.5 1 1 outp cms]]
 set x [expr {-$inner - 0.8}]
 foreach cap $left_caps {
     lassign $cap w h count columns top bottom

@@ -50,32 +50,32 @@ proc opamp::specs {} {
     set gates {tail gp gp gn gn gn gn gp gp gp gp gn gn gn gn gp gp tail}
     set columns {tail tail o1n tail o1p tail o1p tail o1n tail o1n tail o1p tail o1p tail o1n tail tail}
     set row2 [list $ntap \
-        [list m11 $nl 3 0.5 1 cms {cmc ctail}] \
+        [list m11 $nl 4 0.5 1 cms {cmc ctail}] \
         [list mbt $nl 2 1.5 1 vbt {vbt vss}] \
         [list m0ca $nl 10 0.5 10 vbt [$a tailx tail 10]] \
         $ntap \
         [list pair $nl 8 0.8 18 $gates $columns] \
         $ntap \
         [list m0cb $nl 10 0.5 10 vbt [$a tail tailx 10]] \
-        [list m12 $nl 3 0.5 1 vcm {ctail cmr}] $ntap]
+        [list m12 $nl 4 0.5 1 vcm {ctail cmr}] $ntap]
 
     set row3 [list $ptap \
         [list m9a $pl 28 1.4 10 vbp [$a vdd outp 10]] \
         $ptap \
         [list m9b $pl 28 1.4 10 vbp [$a outp vdd 10]] \
         $ptap \
-        [list m3c $pl 6 0.5 2 vbc {o1n y1n o1n}] \
+        [list m3c $pl 4.2 0.35 2 vbc {o1n y1n o1n}] \
         [list m3 $pl 4 0.5 2 cmg {vdd y1n vdd}] \
-        [list m13c $pl 5 0.5 1 vbc {cmc y13}] \
+        [list m13c $pl 3.5 0.35 1 vbc {cmc y13}] \
         [list m13 $pl 3.33 0.5 1 cmc {y13 vdd}] \
         [list mpd $pl 14 1.4 2 vbp {vdd vbp vdd}] \
         [list mpt $pl 7 1.4 1 vbp {vbt vdd}] \
         $ptap \
         [list mpc $pl 1 2 1 vbc {vbc vdd}] \
         [list m14 $pl 3.33 0.5 1 cmr {vdd y14}] \
-        [list m14c $pl 5 0.5 1 vbc {y14 cmr}] \
+        [list m14c $pl 3.5 0.35 1 vbc {y14 cmr}] \
         [list m4 $pl 4 0.5 2 cmg {vdd y1p vdd}] \
-        [list m4c $pl 6 0.5 2 vbc {o1p y1p o1p}] \
+        [list m4c $pl 4.2 0.35 2 vbc {o1p y1p o1p}] \
         $ptap \
         [list m10a $pl 28 1.4 10 vbp [$a vdd outn 10]] \
         $ptap \
