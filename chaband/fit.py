@@ -1,11 +1,11 @@
 """Rational fit of a simulated frequency response"""
 
-import math
 from pathlib import Path
 
 import numpy as np
 
 from .coefficients import System
+from .ngspice import read_rows
 
 
 class FitError(ValueError):
@@ -24,20 +24,7 @@ def read_ac(path, minimum_rows=20, reach=None):
     text = path.read_text(errors="replace")
     if text and not text.endswith("\n"):
         raise FitError(f"{path} ends in the middle of a row")
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 3:
-            raise FitError(f"{path}:{number}: {len(words)} columns, not 3")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise FitError(f"{path}:{number}: a value is not a number") from None
-        if not all(map(math.isfinite, values)):
-            raise FitError(f"{path}:{number}: a value is not finite")
-        rows.append(values)
+    rows = read_rows(path, text, 3, FitError)
     if len(rows) < minimum_rows:
         raise FitError(f"{path} holds {len(rows)} rows, fewer than {minimum_rows}")
     table = np.array(rows)

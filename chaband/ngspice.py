@@ -10,6 +10,25 @@ class OutputError(ValueError):
     """An ngspice output file that cannot be read as it should be."""
 
 
+def read_rows(path, text, width, error):
+    """Rows of finite numbers, width to a row, from the text of a wrdata file; error is the exception raised."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != width:
+            raise error(f"{path}:{number}: {len(words)} columns, not {width}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise error(f"{path}:{number}: a value is not a number") from None
+        if not all(map(math.isfinite, values)):
+            raise error(f"{path}:{number}: a value is not finite")
+        rows.append(values)
+    return rows
+
+
 def read_wrdata(path, names):
     """Columns of a wrdata file as {name: array} plus the time axis under 'time'.
 
@@ -19,20 +38,7 @@ def read_wrdata(path, names):
     path = Path(path)
     if not path.is_file():
         raise OutputError(f"{path} does not exist")
-    rows = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2 * len(names):
-            raise OutputError(f"{path}:{number}: {len(words)} columns, not {2 * len(names)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise OutputError(f"{path}:{number}: a value is not a number") from None
-        if not all(map(math.isfinite, values)):
-            raise OutputError(f"{path}:{number}: a value is not finite")
-        rows.append(values)
+    rows = read_rows(path, path.read_text(errors="replace"), 2 * len(names), OutputError)
     if len(rows) < 2:
         raise OutputError(f"{path} holds {len(rows)} rows")
     table = np.array(rows)

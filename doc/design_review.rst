@@ -139,7 +139,7 @@ The first whole-chip cut was reviewed by reading its netlists, testbenches and r
      - ss_cold used the bank's last code, so layout capacitance would push its centre out of range.
      - serious
      - Fixed capacitors resized, ss_cold at code 3 with the estimated wire loads in place. ff_hot then sits at code 30, not 28, because both ends cannot be had with 2% steps (see the design failures). The centres of codes 0 and 31 are printed.
-     - ``resonator`` bench at every corner; ``centre`` on the extracted core comes with the drawn core.
+     - ``resonator`` bench at every corner; row ``centre`` of ``signoff/core.toml`` on the extracted core. The modulator's loop still runs the schematic core (open item ``layout``).
    * - 17
      - A peak on the sweep's first bin gave a false 3.6% step.
      - moderate

@@ -153,6 +153,19 @@ proc bank::unit {x y width {height ""}} {
     draw::rect m4 [expr {$cx - 0.205}] [expr {$y + 0.195}] [expr {$cx + 0.205}] [expr {$y + $height - 0.195}]
 }
 
+# Unit size, rows and bottom edge of a bit's (c) or an MSB slice's (e)
+# array of capacitor units
+proc bank::array_shape {type base} {
+    variable unit_c
+    variable unit_e
+    variable rows_c
+    variable rows_e
+    if {$type eq "c"} {
+        return [list $unit_c $rows_c [expr {$base + 3.96}]]
+    }
+    return [list $unit_e $rows_e [expr {$base + 2.0675}]]
+}
+
 # Draw one slot between x1 and x2. Returns the x extent of its bottom plate.
 proc bank::slot {slot x1 x2 base side tracks strap_top} {
     variable unit_c
@@ -211,14 +224,10 @@ proc bank::slot {slot x1 x2 base side tracks strap_top} {
 
     # Capacitor units in columns, filled from the bottom
     # Rows leave a gap at the pfet track for its via to the plate
-    if {[dict get $slot type] eq "c"} {
-        set size [expr {[string match c3* $name] ? 2.63 : $unit_c}]
-        set rows $rows_c
-        set bottom [expr {$base + 3.96}]
-    } else {
-        set size $unit_e
-        set rows $rows_e
-        set bottom [expr {$base + 2.0675}]
+    set type [dict get $slot type]
+    lassign [array_shape $type $base] size rows bottom
+    if {$type eq "c" && [string match c3* $name]} {
+        set size 2.63
     }
     set step [expr {$size + $mim_space}]
     set units [dict get $slot units]
@@ -267,15 +276,7 @@ proc bank::dummy {x base side type} {
     variable mim_space
     variable rows_c
     variable rows_e
-    if {$type eq "c"} {
-        set size $unit_c
-        set rows $rows_c
-        set bottom [expr {$base + 3.96}]
-    } else {
-        set size $unit_e
-        set rows $rows_e
-        set bottom [expr {$base + 2.0675}]
-    }
+    lassign [array_shape $type $base] size rows bottom
     set step [expr {$size + $mim_space}]
     set width [expr {$size + 0.4 + 1.2}]
     set left [expr {min($x, $x + $side * $width) + 0.8}]

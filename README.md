@@ -33,31 +33,61 @@ The loop is second order with the noise transfer function 1 + z^-2. One fully di
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and was made by `make check` on a clean clone on 2026-12-19, the same run as CI's. ngspice has no noise in transient, so the SNDR covers quantization and distortion only, and the noise figure is a `.noise` estimate with the clock held.
+Every figure below comes from the schematic, with the estimated wire loads of each parent, and was made by `make check` on 2026-12-20, in the sign-off run just before the one that CI repeats on this design. ngspice has no noise in transient, so the SNDR covers quantization and distortion only, and the noise figure is a `.noise` estimate with the clock held.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Resonator centre error after tuning | within 1% | +0.42% (code 12) | -0.68% (code 0) | +0.40% (code 28) | met |
-| Op-amp phase margin in the resonator | at least 55 deg | 96.4 | 100.3 | 91.9 | met |
-| CMFB phase margin | at least 50 deg | 70.2 | 79.1 | 62.7 | met |
-| Bias start-up, worst of 10 ns, 1 us, 100 us ramps | at most 2 us | 0.55 us | 0.60 us | 0.50 us | met |
-| Input-referred noise, 39 to 41 MHz | at most 45 nV/rtHz | 43.1 | 38.6 | 44.8 | met |
-| Transistor SNDR, -6 dBFS, 512 points | at least 40 dB at tt | 37.3 dB | | | open |
-| Transistor SNDR at every corner | at least 36 dB | 37.3 dB | 26.2 dB | 35.8 dB | open |
-| Transistor SNDR, four mismatch samples at tt | at least 36 dB | 29.5 to 38.7 dB | | | open |
-| Supply power while converting | at most 15 mW at tt | 6.08 mW | 4.39 mW | 8.52 mW | met |
+| Resonator centre error after tuning | within 1% | +0.42% (code 15) | -0.31% (code 3) | +0.29% (code 30) | met |
+| Op-amp phase margin in the resonator | at least 55 deg | 92.7 | 93.7 | 90.4 | met |
+| CMFB phase margin | at least 50 deg | 73.1 | 85.2 | 59.1 | met |
+| Bias start-up, worst of 10 ns, 1 us, 100 us ramps | at most 2 us | 0.48 us | 0.56 us | 0.41 us | met |
+| Input-referred noise, 39 to 41 MHz | at most 45 nV/rtHz | 39.6 | 35.4 | 41.4 | met |
+| Transistor SNDR, -6 dBFS, 512 points | at least 40 dB at tt | 48.8 dB | | | met |
+| Transistor SNDR at every corner | at least 36 dB | 48.8 dB | 40.8 dB | 48.5 dB | met |
+| Transistor SNDR, four mismatch samples at tt | at least 36 dB | 40.3 to 50.7 dB | | | met |
+| Supply power while converting | at most 15 mW at tt | 5.66 mW | 3.98 mW | 8.05 mW | met |
 | Model SNDR, agreement, output logic | | | | | not built |
 
-The project's own rows from the second plan review:
+The tone reads -6.02, -6.19 and -5.96 dBFS at the three corners, and -5.57 to -6.04 dBFS on the mismatch samples.
+
+The project's own rows:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Op-amp output common mode after a supply ramp | within 50 mV | +13.4 mV | +19.7 mV | -35.0 mV | met |
-| Largest step between neighbouring codes | at most 2% | 1.77% | 3.58% | 1.75% | open |
-| Signed resonator Q at codes 0, 16, 31 | above 0 | 179, 97, 136 | 45, 42, 45 | -589, 238, 739 | open at ff_hot code 0 |
-| Signed resonator Q at the chosen code | above 0 | 119 | 45 | 300 | met |
+| Op-amp output common mode after a supply ramp | within 50 mV | +0.2 mV | -9.5 mV | +10.5 mV | met |
+| Largest step between neighbouring codes | at most 2% | 1.92% | 1.97% | 1.91% | met |
+| Signed resonator Q at codes 0, 16, 31 | above 0 | 38.1, 41.0, 59.7 | 25.0, 28.7, 36.2 | 47.7, 48.8, 78.8 | met |
+| Signed resonator Q at the chosen code | above 0 | 45.1 | 25.8 | 71.6 | met |
+| CMFB loop gain at DC, by double injection | at least 1 | 121 | 145 | 3039 | met |
+| CMFB gain margin | at least 6 dB | 11.4 dB | 11.4 dB | 11.9 dB | met |
+| Op-amp and summer excess phase at 40 MHz | at most 13 deg | 8.6 | 7.8 | 9.1 | met |
+| Op-amp power | at most 5 mW at tt | 4.07 mW | | | met |
+| NTF at DC of the sampled loop | at most 2.5 | 1.94 to 2.13 over the corners | | | met |
+| Largest NTF pole radius | at most 0.5 | 0.31 to 0.40 over the corners | | | met |
+| In-band NTF power against 1 + z^-2 | within 0.5 dB | 0.82 to 4.20 dB over the corners | | | open |
+| In-band NTF power added by the coefficients | within 0.5 dB | -0.12 to -0.01 dB over the corners | | | met |
+| HZ and direct coefficients against their ideal | at least 0.2 | HZ 0.36 to 0.37, direct 0.25 | | | met |
+| Summer pole | at least 320 MHz | 395 to 499 MHz over the corners | | | met |
+| Op-amp incremental gain at 0.45 V a side | at least 90% | 85.9% | 83.4% | 86.2% | open |
+| Peak op-amp swing a side in the modulator | at most 0.45 V | 0.369 V | 0.380 V | 0.388 V | met |
+| Input noise with margin for the drawn core | at most 43 nV/rtHz | 39.6 | 35.4 | 41.4 | met |
+| HZ skew | at most 20 ps | 2.6 ps | 7.1 ps | 4.5 ps | met |
+| RZ skew | at most 20 ps | 3.2 ps | 4.4 ps | 5.7 ps | met |
+| RZ window margin | at least 50 ps | 155 ps | 226 ps | 123 ps | met |
+| Wrong codes in the clocking testbench | 0 | 0 | 0 | 0 | met |
 
-Each modulator run of 560 periods took 24 to 26 minutes of one core, with seven of them sharing eight cores. The resonator testbench, with its 32-code search, took 3 to 4 minutes. The open rows and their reasons are listed in `signoff/pending`, and `doc/failures.md` records what was tried on the SNDR.
+The open rows and their reasons are listed in `signoff/pending`, and `doc/failures.md` records each design failure and the crossed-corner runs.
+
+### Run time
+
+Each modulator run of 560 periods at one corner took 665 to 737 s of elapsed time (11 to 12.3 minutes) in that run, with seven of them and the other testbenches sharing eight cores, and held at most 460 MB. ngspice's own `rusage` at the end of the modulator testbench prints both figures into its log.
+
+| Run | tt | ss_cold | ff_hot | Mismatch samples at tt |
+|---|---|---|---|---|
+| Modulator, elapsed | 708 s | 737 s | 677 s | 665 to 715 s |
+| Modulator, largest memory | 460 MB | 461 MB | 460 MB | 460 MB |
+
+The whole sign-off of `signoff/chaband.toml` took 813 s for its testbenches and 86 s for the planted fault on eight cores, and `signoff/core.toml` took under a minute. On two cores the seven modulator runs alone need about 40 minutes, which keeps CI inside its limit. The 12-minute target for one modulator run is met only just, and the goal of 8 minutes is not.
 
 ## Resonator core layout
 
@@ -67,11 +97,11 @@ The core is drawn by `layout/core.tcl` in Magic with the PDK's device generators
 
 | Figure, extracted layout | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Centre error after tuning (within 1%) | -0.32% (code 10) | +0.94% (code 0) | +0.25% (code 23) |
-| Peak at code 0 and code 31 | 47.1, 28.7 MHz | 40.4, 23.6 MHz | 56.7, 35.9 MHz |
-| Signed Q at the chosen code | 8.5 | 7.6 | 10.5 |
+| Centre error after tuning (within 1%) | -0.25% (code 10) | +0.94% (code 0) | +0.29% (code 23) |
+| Peak at code 0 and code 31 | 47.1, 28.7 MHz | 40.4, 23.6 MHz | 56.8, 36.0 MHz |
+| Signed Q at the chosen code | 8.5 | 7.6 | 10.4 |
 
-The core covers 230 by 186 um (42,800 um2). Magic extracts 3.40 pF of wiring capacitance in all, and these loads on the resonator's nodes, against the estimates that the schematic carries:
+These figures come from the extracted layout, in the `make check` run named above. The core covers 230 by 186 um (42,800 um2). Magic extracts 3.40 pF of wiring capacitance in all, and these loads on the resonator's nodes, against the estimates that the schematic carries:
 
 | Net | Extracted | Estimate |
 |---|---|---|
@@ -83,16 +113,26 @@ About half of the output load is the metal of the output devices themselves (W =
 
 ## Tools
 
-chaband needs the machine's `signoff` command, ngspice, xschem and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the list of open items in `signoff/pending`.
+chaband needs the machine's `signoff` command, ngspice, xschem, Magic and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the list of open items in `signoff/pending`.
+
+On a fresh machine two commands do all the set-up and the main work. Each checks the tools first and installs the Python packages of `requirements.txt`:
+
+| Command | What it does |
+|---|---|
+| `make sim` | Runs the modulator testbench at the typical corner, with its progress each minute, and prints its SNDR, signal level, peak swing and power |
+| `make check` | Draws the core, runs the Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+
+The other targets are for design work:
 
 | Command | What it does |
 |---|---|
 | `make` | Netlists the xschem leaf cells into `build/xschem/` |
-| `make sim` | Runs the modulator testbench at the typical corner and prints its SNDR and power |
 | `make layout` | Draws the resonator core in Magic into `build/layout/` (the view, its GDS and the LVS schematic) |
-| `make check` | Runs the Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make decisions` | Runs 40 periods of the modulator at tt and compares its decisions with the tight-tolerance record in `benches/decisions_tight.txt` |
+| `make decisions-record` | Makes that record again after a change to the circuit |
+| `make crossed` | Runs the shortest testbench of each block at the crossed corners of `benches/crossed.toml`, outside CI |
 
-`.ci/run` installs the Python packages (`requirements.txt`) and calls `make check`.
+`.ci/run` installs what it uses and calls `make check`. The xschem leaf cells were first written by a script that is not part of the repository, and have been edited as schematics since.
 
 ## Layout of the repository
 

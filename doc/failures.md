@@ -106,3 +106,10 @@ The shortest testbench of each block (opamp, resonator, stability, comparator, c
 | ss_hot, ff_hot_low, fs_cold, sf_cold, ss_cold_rc_low, ff_hot_rc_high | opamp_swing_gain | 70.0 to 86.2% | the output stage compresses most at 1.71 V and 85 C; the row is already open at the locked corners |
 
 Code 0 resonates at 38.5 MHz at ff_hot_rc_high and at 71.4 MHz at ss_cold_rc_low, a ratio of 1.86 to 1, while one corner's bank spans 1.63 to 1.75 to 1 in frequency, and 31 steps of at most 2% can never span more than 1.02^31, about 1.85 to 1. The RC crossings are therefore out of reach of any bank that meets the tuning_step row. The locked corners stay as they are.
+
+## Drawn core
+
+- **First drawn core too spread out.** A first layout passed DRC and LVS but carried 6.4 pF of wiring (vip 245 fF, vop 529 fF, mp 347 fF), which took the extracted Q to 3 to 5, the op-amp's phase margin to 31 to 40 degrees and the centre 10% low at ss_cold. The core was drawn again in three op-amp rows under the resistor row, the fixed capacitors and the two bank halves, mirrored so that each output sits beside its own banks, with the resonator's nets on metal3 spines in a corridor on the axis and a static net between any two of them. It extracts 3.40 pF in all.
+- **Plate contacts counted as capacitance.** Magic counts metal4 over a MIM plate as plate-to-plate capacitance, about 25 fF on each 17 um unit with a full top contact. The capacitor units have 0.4 um top contacts.
+- **Wiring far over the estimates (open).** The drawn core carries 179 and 182 fF on vip and vin, 255 and 258 fF on vop and von, and 155 and 149 fF on mp and mn, against the 35, 30 and 28 fF that `core_wires` estimates. About half of the output load is the metal of the output devices (W = 560 um and 180 um). The bank's range moves down by about 10%, so the extracted core tunes ss_cold at code 0 with +0.94%, and its Q falls to 8 to 11 against 44 on the schematic. In copies of the extracted netlist at tt, taking out every wiring capacitance on the six resonator nets gave Q of 12.5, taking out those of the op-amp's inner nets gave 9.2, and four more Cq units gave 16.9, so no single part brings back the schematic's 44. The loop of the modulator still runs the schematic core with the estimates.
+- **Junction area of shorted dummies (tool).** Magic's extraction, as signoff runs it, gives a transistor whose drain and source are one net the whole diffusion area of that net. Each bank dummy on vop or von (body on vip or vin) then carries about 31 um2 of the output stage's drain junction, between an output and its virtual ground, across C1. In a copy of the extracted netlist with each such dummy set back to its own area, the core bench gave Q of 12 to 17 instead of 8 to 11 and ss_cold at code 2 (-0.60%). With that correction and no wiring capacitance, tt gave Q of 40.8, so the devices themselves extract correctly.
