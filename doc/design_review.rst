@@ -158,7 +158,7 @@ The first whole-chip cut was reviewed by reading its netlists, testbenches and r
    * - 20
      - Each modulator run took 25 to 31 minutes and 2.2 GB, over the CI budget on two cores.
      - serious
-     - KLU with noopiter, a lean tuning search, a register of one latch and gates without cross-coupled pairs: 22.9 CPU-minutes and 2.04 GB, with decisions identical to a reltol=1e-4 run over the first 40 periods. The 12-minute target is not met yet.
+     - A lean tuning search, a register of one latch, gates without cross-coupled pairs, and an operating point that converges by Newton iteration, which let the modulator deck drop KLU and noopiter: 7.5 to 10 minutes and 461 MB a run in the CI run. The decisions of a 40-period run still differ from a reltol=1e-4 run from the second period (see the design failures), and the 8-minute goal is not met.
      - ``make decisions``; run time and memory in the README.
    * - 21
      - The README's commands did not set up a fresh machine.

@@ -33,7 +33,7 @@ The loop is second order with the noise transfer function 1 + z^-2. One fully di
 
 ## Results
 
-Every figure below comes from the schematic, with the estimated wire loads of each parent, and was made by `make check` on 2026-12-20, in the sign-off run just before the one that CI repeats on this design. ngspice has no noise in transient, so the SNDR covers quantization and distortion only, and the noise figure is a `.noise` estimate with the clock held.
+Every figure below comes from the schematic, with the estimated wire loads of each parent, and was made by `.ci/run` (`make check`) on a clean clone on 2026-12-20. Every seed is fixed, so a sign-off run of the same design repeats them. ngspice has no noise in transient, so the SNDR covers quantization and distortion only, and the noise figure is a `.noise` estimate with the clock held.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -80,14 +80,14 @@ The open rows and their reasons are listed in `signoff/pending`, and `doc/failur
 
 ### Run time
 
-Each modulator run of 560 periods at one corner took 665 to 737 s of elapsed time (11 to 12.3 minutes) in that run, with seven of them and the other testbenches sharing eight cores, and held at most 460 MB. ngspice's own `rusage` at the end of the modulator testbench prints both figures into its log.
+Each modulator run of 560 periods at one corner took 450 to 599 s of elapsed time (7.5 to 10 minutes) in that CI run, with seven of them and the other testbenches sharing eight cores, and held at most 461 MB. ngspice's own `rusage` at the end of the modulator testbench prints both figures into its log.
 
 | Run | tt | ss_cold | ff_hot | Mismatch samples at tt |
 |---|---|---|---|---|
-| Modulator, elapsed | 708 s | 737 s | 677 s | 665 to 715 s |
+| Modulator, elapsed | 597 s | 544 s | 450 s | 521 to 599 s |
 | Modulator, largest memory | 460 MB | 461 MB | 460 MB | 460 MB |
 
-The whole sign-off of `signoff/chaband.toml` took 813 s for its testbenches and 86 s for the planted fault on eight cores, and `signoff/core.toml` took under a minute. On two cores the seven modulator runs alone need about 40 minutes, which keeps CI inside its limit. The 12-minute target for one modulator run is met only just, and the goal of 8 minutes is not.
+In that run the testbenches of `signoff/chaband.toml` took 658 s and its planted fault 78 s on eight cores, `signoff/core.toml` took under a minute, and the whole of `.ci/run` took 13 minutes. On two cores the seven modulator runs alone need about 35 minutes, which keeps CI well inside its limit. One modulator run meets the 12-minute target, but not yet the goal of 8 minutes.
 
 ## Resonator core layout
 
@@ -101,7 +101,7 @@ The core is drawn by `layout/core.tcl` in Magic with the PDK's device generators
 | Peak at code 0 and code 31 | 47.1, 28.7 MHz | 40.4, 23.6 MHz | 56.8, 36.0 MHz |
 | Signed Q at the chosen code | 8.5 | 7.6 | 10.4 |
 
-These figures come from the extracted layout, in the `make check` run named above. The core covers 230 by 186 um (42,800 um2). Magic extracts 3.40 pF of wiring capacitance in all, and these loads on the resonator's nodes, against the estimates that the schematic carries:
+These figures come from the extracted layout, in the CI run named above. The core covers 230 by 186 um (42,800 um2). Magic extracts 3.40 pF of wiring capacitance in all, and these loads on the resonator's nodes, against the estimates that the schematic carries:
 
 | Net | Extracted | Estimate |
 |---|---|---|
