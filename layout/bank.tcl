@@ -314,8 +314,9 @@ proc bank::taps {x base} {
 }
 
 # One half of the bank band, from inner (next to the corridor) outwards.
-# Bank a (C1, top plates on the crossed output) sits inner, bank c (C2, top
-# plates on m) outer. Returns the x of the outer edge.
+# Bank c (C2, top plates on m) sits inner, so that the m node stays short,
+# and bank a (C1, top plates on the crossed output) outer. Returns the x of
+# the outer edge.
 proc bank::half {side base inner} {
     variable track_m
     variable track_x
@@ -340,7 +341,7 @@ proc bank::half {side base inner} {
     set x [expr {$x + $side * 0.4}]
     set last_tap $x
     set edges [dict create]
-    foreach bank {a c} top_net {x m} {
+    foreach bank {c a} top_net {m x} place {inner outer} {
         set tracks [dict create top_net_y [expr {$base + [set track_$top_net]}] ptop_net_y [expr {$base + [set ptrack_$top_net]}]]
         set first $x
         foreach slot [slots $bank] {
@@ -351,12 +352,12 @@ proc bank::half {side base inner} {
                 set last_tap $x
             }
             set next [expr {$x + $side * $width}]
-            slot $slot [expr {min($x, $next)}] [expr {max($x, $next)}] $base $side $tracks [expr {($bank eq "a" ? $strap_inner : $strap_outer) + 0.3}]
+            slot $slot [expr {min($x, $next)}] [expr {max($x, $next)}] $base $side $tracks [expr {[set strap_$place] + 0.3}]
             set x $next
         }
 
         # Dummy column at the outer end of the array, outside the well
-        if {$bank eq "c"} {
+        if {$place eq "outer"} {
             set well_outer [expr {$x + $side * 1.2}]
             set x [expr {$x + $side * [dummy $x $base $side e]}]
         }
@@ -375,11 +376,11 @@ proc bank::half {side base inner} {
         # Top-plate tracks of this bank only, and the strap above the bank
         # joining its column strips. The outer bank's strap runs on above the
         # inner bank's to the corridor.
-        set start [expr {$bank eq "a" ? $inner : $first}]
+        set start [expr {$place eq "inner" ? $inner : $first}]
         foreach y [list [set track_$top_net] [set ptrack_$top_net]] {
             draw::wire m2 0.36 $start [expr {$base + $y}] $stack_x [expr {$base + $y}]
         }
-        if {$bank eq "a"} {
+        if {$place eq "inner"} {
             draw::wire m4 0.6 $stack_x [expr {$base + [set track_$top_net]}] $stack_x [expr {$base + $strap_inner}]
             draw::rect m4 $first [expr {$base + $strap_inner - 0.3}] [expr {$stack_x + $side * 0.3}] [expr {$base + $strap_inner + 0.3}]
         } else {

@@ -101,15 +101,15 @@ foreach net $bank::gate_tracks {
 }
 
 # Bank tracks into the corridor
-foreach {net y side} [list vip $bank::track_vg -1 outn $bank::track_x -1 outn $bank::ptrack_x -1 \
-        vin $bank::track_vg 1 outp $bank::track_x 1 outp $bank::ptrack_x 1] {
+foreach {net y side} [list vip $bank::track_vg -1 mp $bank::track_m -1 mp $bank::ptrack_m -1 \
+        vin $bank::track_vg 1 mn $bank::track_m 1 mn $bank::ptrack_m 1] {
     set x [dict get $corridor $net]
     draw::wire m2 0.36 [expr {$side * $inner}] [expr {$base + $y}] $x [expr {$base + $y}]
     draw::via via2 $x [expr {$base + $y}]
 }
 
 # Straps of the outer banks down into the corridor
-foreach {net side} {mp -1 mn 1} {
+foreach {net side} {outn -1 outp 1} {
     set x [dict get $corridor $net]
     set y [expr {$base + $bank::strap_outer}]
     draw::rect m4 [expr {$side * $inner}] [expr {$y - 0.3}] $x [expr {$y + 0.3}]
