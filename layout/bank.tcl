@@ -23,7 +23,7 @@ namespace eval bank {
     variable rows_c 12
     variable rows_e 18
     variable strap_inner 45.9
-    variable strap_outer 48.4
+    variable strap_outer 50.4
     variable generators {n sky130_fd_pr__nfet_01v8_lvt p sky130_fd_pr__pfet_01v8}
 }
 
