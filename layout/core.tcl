@@ -31,22 +31,23 @@ set chr2_bottom [expr {$resistor_bottom + max($height_left, $height_right) + 0.6
 set chr2_top [expr {$chr2_bottom + 8.0}]
 lappend channels chr $top_opamp $resistor_bottom chr2 $chr2_bottom $chr2_top
 
-# Capacitors of both halves above it, from the corridor outwards
+# Capacitors of both halves above it, from the corridor outwards, C2 first
+# to keep the m node short
 set mim_y [expr {$chr2_top + 1.4}]
 set fixed 16.865
 set small 2.3
 set left_caps [list \
-    [list $small $small 3 3 vip outp] \
+    [list $fixed $fixed 1 1 vip mp] \
+    [list $fixed $fixed 1 1 vip mp] \
     [list $fixed $fixed 1 1 vip outn] \
-    [list $fixed $fixed 1 1 vip mp] \
-    [list $fixed $fixed 1 1 vip mp] \
+    [list $small $small 3 3 vip outp] \
     [list 4.5 4.5 1 1 outn cms] \
     [list 5 2 1 1 cms vcm]]
 set right_caps [list \
-    [list $small $small 3 3 vin outn] \
+    [list $fixed $fixed 1 1 vin mn] \
+    [list $fixed $fixed 1 1 vin mn] \
     [list $fixed $fixed 1 1 vin outp] \
-    [list $fixed $fixed 1 1 vin mn] \
-    [list $fixed $fixed 1 1 vin mn] \
+    [list $small $small 3 3 vin outn] \
     [list 4.5 4.5 1 1 outp cms]]
 set x [expr {-$inner - 0.8}]
 foreach cap $left_caps {
