@@ -5,6 +5,9 @@ namespace eval rows {
     variable spines [dict create]
     variable pins [dict create]
     variable blocked {}
+
+    # Resonator nets whose coupling adds to C1 or damps the m node
+    variable apart {{mp outn} {mn outp} {vip outn} {vin outp}}
 }
 
 # Keep spines out of a rectangle, such as the area under a capacitor
@@ -129,6 +132,25 @@ proc rows::spine {net x y1 y2} {
     draw::wire m3 0.4 $x $y1 $x $y2
 }
 
+# A track slot fits a net from left on when it is free and no net that must
+# stay apart from this one runs on a track beside it
+proc rows::fits {ends owners slot net left} {
+    variable apart
+    if {$slot < [llength $ends] && [lindex $ends $slot] >= $left - 1.0} {
+        return 0
+    }
+    foreach side [list [expr {$slot - 1}] [expr {$slot + 1}]] {
+        if {$side < 0 || $side >= [llength $ends] || [lindex $ends $side] < $left - 1.0} {
+            continue
+        }
+        set other [lindex $owners $side]
+        if {[list $net $other] in $apart || [list $other $net] in $apart} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # Wire a channel between y1 and y2: each net gets a track, nets whose spans
 # do not overlap share one, pins run to their track in metal1, and tracks
 # run to the spines of their nets that cross the channel. Returns the y of
@@ -160,22 +182,20 @@ proc rows::route {channel y1 y2} {
     }
     set order [lsort -real -index 1 $order]
     set ends {}
+    set owners {}
     set tracks [dict create]
     foreach item $order {
         lassign $item net left right
-        set slot -1
-        for {set index 0} {$index < [llength $ends]} {incr index} {
-            if {[lindex $ends $index] < $left - 1.0} {
-                set slot $index
-                break
-            }
+        set slot 0
+        while {![fits $ends $owners $slot $net $left]} {
+            incr slot
         }
-        if {$slot < 0} {
-            set slot [llength $ends]
-            lappend ends $right
-        } else {
-            lset ends $slot $right
+        while {[llength $ends] <= $slot} {
+            lappend ends -1e9
+            lappend owners {}
         }
+        lset ends $slot $right
+        lset owners $slot $net
         dict set tracks $net [expr {$y1 + 0.4 + $slot * $pitch}]
     }
     if {[llength $ends] > 0 && $y1 + 0.4 + ([llength $ends] - 1) * $pitch > $y2 - 0.4} {
