@@ -140,17 +140,22 @@ proc bank::slot_width {slot} {
     return [expr {max($front + 0.5, $mim + 1.6)}]
 }
 
-# One capacitor unit: the plate and a narrow top contact down its middle.
-# A full-size contact would add the metal4 over the plate to the extracted
-# capacitance between the plates, which the kit's capacitor model already holds.
-proc bank::unit {x y width {height ""}} {
+# One capacitor unit: the plate and a narrow top contact down its middle, or
+# the given length of it below the top edge. A full-size contact would add
+# the metal4 over the plate to the extracted capacitance between the plates,
+# which the kit's capacitor model already holds.
+proc bank::unit {x y width {height ""} {contact ""}} {
     if {$height eq ""} {
         set height $width
     }
+    if {$contact eq ""} {
+        set contact [expr {$height - 0.4}]
+    }
     set cx [expr {$x + $width / 2.0}]
+    set top [expr {$y + $height - 0.2}]
     draw::rect mimcap $x $y [expr {$x + $width}] [expr {$y + $height}]
-    draw::rect mimcapcontact [expr {$cx - 0.2}] [expr {$y + 0.2}] [expr {$cx + 0.2}] [expr {$y + $height - 0.2}]
-    draw::rect m4 [expr {$cx - 0.205}] [expr {$y + 0.195}] [expr {$cx + 0.205}] [expr {$y + $height - 0.195}]
+    draw::rect mimcapcontact [expr {$cx - 0.2}] [expr {$top - $contact}] [expr {$cx + 0.2}] $top
+    draw::rect m4 [expr {$cx - 0.205}] [expr {$top - $contact - 0.005}] [expr {$cx + 0.205}] [expr {$top + 0.005}]
 }
 
 # Unit size, rows and bottom edge of a bit's (c) or an MSB slice's (e)

@@ -32,33 +32,34 @@ set chr2_top [expr {$chr2_bottom + 8.0}]
 lappend channels chr $top_opamp $resistor_bottom chr2 $chr2_bottom $chr2_top
 
 # Capacitors of both halves above it, from the corridor outwards, C2 first
-# to keep the m node short
+# to keep the m node short. C1 takes short top contacts, since any plate
+# coupling on it adds to the negative feedback and damps the resonator.
 set mim_y [expr {$chr2_top + 1.4}]
 set fixed 16.865
 set small 2.3
 set left_caps [list \
     [list $fixed $fixed 1 1 vip mp] \
     [list $fixed $fixed 1 1 vip mp] \
-    [list $fixed $fixed 1 1 vip outn] \
+    [list $fixed $fixed 1 1 vip outn 2.0] \
     [list $small $small 3 3 vip outp] \
     [list 4.5 4.5 1 1 outn cms] \
     [list 5 2 1 1 cms vcm]]
 set right_caps [list \
     [list $fixed $fixed 1 1 vin mn] \
     [list $fixed $fixed 1 1 vin mn] \
-    [list $fixed $fixed 1 1 vin outp] \
+    [list $fixed $fixed 1 1 vin outp 2.0] \
     [list $small $small 3 3 vin outn] \
     [list 4.5 4.5 1 1 outp cms]]
 set x [expr {-$inner - 0.8}]
 foreach cap $left_caps {
-    lassign $cap w h count columns top bottom
+    lassign $cap w h count columns top bottom contact
     set x [expr {$x - [network::capacitor_width $w $count $columns]}]
-    network::capacitor $x $mim_y $w $h $count $columns $top $bottom chr2
+    network::capacitor $x $mim_y $w $h $count $columns $top $bottom chr2 $contact
 }
 set x [expr {$inner + 0.8}]
 foreach cap $right_caps {
-    lassign $cap w h count columns top bottom
-    set x [network::capacitor $x $mim_y $w $h $count $columns $top $bottom chr2]
+    lassign $cap w h count columns top bottom contact
+    set x [network::capacitor $x $mim_y $w $h $count $columns $top $bottom chr2 $contact]
 }
 set base [expr {$mim_y + $fixed + 0.4 + 3.2}]
 

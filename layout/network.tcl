@@ -154,14 +154,16 @@ proc network::place_resistors {group x y below above} {
 # A capacitor: units of w by h in a grid of the given columns, one bottom
 # plate and one metal4 sheet over the top contacts. Pins of both plates go
 # down into channel below from y, the bottom plate at the left edge and the
-# top plate at the right edge. Returns the x of the right edge.
-proc network::capacitor {x y w h count columns top bottom below} {
+# top plate at the right edge. With a contact length, a single row of units
+# gets short top contacts at its top edge and no metal4 over the rest of the
+# plate. Returns the x of the right edge.
+proc network::capacitor {x y w h count columns top bottom below {contact ""}} {
     set space 0.845
     set rows [expr {int(ceil($count / double($columns)))}]
     for {set unit 0} {$unit < $count} {incr unit} {
         set ux [expr {$x + 0.2 + ($unit % $columns) * ($w + $space)}]
         set uy [expr {$y + 0.2 + ($unit / $columns) * ($h + $space)}]
-        bank::unit $ux $uy $w $h
+        bank::unit $ux $uy $w $h $contact
     }
     set width [expr {min($count, $columns) * ($w + $space) - $space + 0.4}]
     set height [expr {$rows * ($h + $space) - $space + 0.4}]
@@ -175,7 +177,8 @@ proc network::capacitor {x y w h count columns top bottom below} {
     set tx [expr {$x2 + 1.6}]
     for {set column 0} {$column < min($count, $columns)} {incr column} {
         set cx [expr {$x + 0.2 + $column * ($w + $space) + $w / 2.0}]
-        draw::rect m4 [expr {$cx - 0.205}] [expr {$y + 0.4}] [expr {$cx + 0.205}] [expr {$y2 + 1.1}]
+        set low [expr {$contact ne "" ? $y2 - 0.4 - $contact : $y + 0.4}]
+        draw::rect m4 [expr {$cx - 0.205}] $low [expr {$cx + 0.205}] [expr {$y2 + 1.1}]
     }
     set first [expr {$x + 0.2 + $w / 2.0 - 0.205}]
     draw::rect m4 $first [expr {$y2 + 0.5}] [expr {$tx + 0.3}] [expr {$y2 + 1.1}]
