@@ -11,8 +11,9 @@ snap internal
 
 # Spines of the nets that run from the op-amp to the banks, in the free
 # corridor between the bank halves, with a static net between any two of
-# the resonator's nodes
-set corridor {outn -10.2 t0 -8.7 vip -7.2 t1 -5.7 mp -4.2 t2 -2.7 vdd -1.8 t3 -0.9 t4 0 a0 0.9 a1 1.8 a2 2.7 mn 4.2 a3 5.7 vin 7.2 outp 10.2}
+# the resonator's nodes. Only m runs beside its virtual ground, since that
+# coupling adds to C2, while a static neighbour would load m.
+set corridor {outn -10.2 t0 -8.7 vip -7.2 mp -5.7 t1 -4.2 t2 -2.7 vdd -1.8 t3 -0.9 t4 0 a0 0.9 a1 1.8 a2 2.7 a3 4.2 mn 5.7 vin 7.2 outp 10.2}
 set inner 11.5
 
 # Op-amp rows from y = 0
