@@ -91,15 +91,15 @@ The whole sign-off of `signoff/chaband.toml` took 813 s for its testbenches and 
 
 ## Resonator core layout
 
-The core is drawn by `layout/core.tcl` in Magic with the PDK's device generators, and `make layout` writes it to `build/layout/core.mag` with its GDS. The op-amp fills three rows at the bottom: the nfet sinks and output stage, the input pair with its cascode and the CMFB pair, and the pfet loads with the output pfets. The decoder of the banks sits at the left end of the first and third rows. The input pair is one 18-finger device, interdigitated ABBAABBA in finger pairs, with a shorted dummy finger at each end. Above the op-amp come the row of resistors, the fixed capacitors over the CMFB sense resistors, and the two halves of the tuning bank, the vip side on the left and the vin side on the right. In each half the C2 bank sits next to the corridor and the C1 bank outside it, and the fixed C2 capacitors come first from the corridor, so that mp and mn stay short. The fixed C1 capacitors have short top contacts at their top edge. Each half keeps its switches in an isolated p-well on its virtual ground, under the capacitor units of each bit, with a shorted dummy column of units at each end of its array. The R1 and R2 units of each half stand in one row with a shorted dummy unit at each end. The nets between the op-amp and the banks run as metal3 spines in a corridor on the axis, with a static net between any two of the resonator's nodes. In the routing channels, vip does not take the track beside von, nor vin the one beside vop, because that coupling adds to C1. mp does not run beside von, nor mn beside vop, because that coupling damps the resonator. `doc/core_layout.png` shows the result, drawn by `doc/layout_png.py`.
+The core is drawn by `layout/core.tcl` in Magic with the PDK's device generators, and `make layout` writes it to `build/layout/core.mag` with its GDS. The op-amp fills three rows at the bottom: the nfet sinks and output stage, the input pair with its cascode and the CMFB pair, and the pfet loads with the output pfets. The decoder of the banks sits at the left end of the first and third rows. The input pair is one 18-finger device, interdigitated ABBAABBA in finger pairs, with a shorted dummy finger at each end. Above the op-amp come the row of resistors, the fixed capacitors over the CMFB sense resistors, and the two halves of the tuning bank, the vip side on the left and the vin side on the right. In each half the C2 bank sits next to the corridor and the C1 bank outside it, and the fixed C2 capacitors come first from the corridor, so that mp and mn stay short. The fixed C1 capacitors have short top contacts at their top edge. Each half keeps its switches in an isolated p-well on its virtual ground, under the capacitor units of each bit, with a shorted dummy column of units at each end of its array. The R1 and R2 units of each half stand in one row with a shorted dummy unit at each end. The nets between the op-amp and the banks run as metal3 spines in a corridor on the axis, with a static net between any two of the resonator's nodes, except that mp runs beside vip and mn beside vin, whose coupling adds to C2. In the routing channels, vip does not take the track beside von, nor vin the one beside vop, because that coupling adds to C1. mp does not run beside von, nor mn beside vop, because that coupling damps the resonator. `doc/core_layout.png` shows the result, drawn by `doc/layout_png.py`.
 
 `signoff/core.toml` signs the core off with DRC, LVS, extraction and the `resonator` testbench (`benches/core_resonator.sp`). The testbench tunes the extracted core alone, with its input resistors, 60 fF on each output, 40 fF on each virtual ground and 20 uA of bias from two host generators. The planted fault `layout/faults/missing_strap_via.patch` leaves out the via that joins the outer (C1) banks' top plates to their net, and LVS must fail on it.
 
 | Figure, extracted layout | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Centre error after tuning (within 1%) | +0.40% (code 10) | -0.42% (code 1) | -0.63% (code 24) |
+| Centre error after tuning (within 1%) | +0.41% (code 10) | -0.41% (code 1) | -0.62% (code 24) |
 | Peak at code 0 and code 31 | 47.5, 28.9 MHz | 40.7, 23.7 MHz | 57.2, 36.1 MHz |
-| Signed Q at the chosen code | 9.5 | 8.6 | 12.2 |
+| Signed Q at the chosen code | 9.8 | 8.9 | 12.8 |
 
 These figures come from the extracted layout, in a run of `signoff run signoff/core.toml` after the layout changes above. The core covers 230 by 188 um (43,300 um2). Magic extracts 3.40 pF of wiring capacitance in all, and these loads on the resonator's nodes, against the estimates that the schematic carries:
 
@@ -107,7 +107,7 @@ These figures come from the extracted layout, in a run of `signoff run signoff/c
 |---|---|---|
 | vip, vin | 179, 176 fF | 35 fF |
 | vop, von | 280, 278 fF | 30 fF |
-| mp, mn | 139, 138 fF | 28 fF |
+| mp, mn | 138, 137 fF | 28 fF |
 
 About half of the output load is the metal of the output devices themselves (W = 560 um and 180 um), and the switch wells add 44 fF to each virtual ground. The parasitics move the bank's range down by about 10% against the core's schematic, so ss_cold is tuned at code 1 with one code left above it, and its step of 2.1% there leaves the nearest code close to the 1% limit. Note that Magic gives a transistor whose drain and source are one net the whole diffusion area of that net. The bank's dummies on von and vop carry the output stage's drain area that way, which puts about 30 um2 of junction between each output and its virtual ground in the extracted netlist. This, and not the wiring, holds the extracted Q far below the schematic's 44 (see the section "Drawn core" of the design failures).
 

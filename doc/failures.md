@@ -111,7 +111,7 @@ Code 0 resonates at 38.5 MHz at ff_hot_rc_high and at 71.4 MHz at ss_cold_rc_low
 
 - **First drawn core too spread out.** A first layout passed DRC and LVS but carried 6.4 pF of wiring (vip 245 fF, vop 529 fF, mp 347 fF), which took the extracted Q to 3 to 5, the op-amp's phase margin to 31 to 40 degrees and the centre 10% low at ss_cold. The core was drawn again in three op-amp rows under the resistor row, the fixed capacitors and the two bank halves, mirrored so that each output sits beside its own banks, with the resonator's nets on metal3 spines in a corridor on the axis and a static net between any two of them. It extracts 3.40 pF in all.
 - **Plate contacts counted as capacitance.** Magic counts metal4 over a MIM plate as plate-to-plate capacitance, about 25 fF on each 17 um unit with a full top contact. The capacitor units have 0.4 um top contacts.
-- **Wiring far over the estimates (open).** The drawn core carries 179 and 176 fF on vip and vin, 280 and 278 fF on vop and von, and 139 and 138 fF on mp and mn, against the 35, 30 and 28 fF that `core_wires` estimates. About half of the output load is the metal of the output devices (W = 560 um and 180 um). The bank's range moves down by about 10%, so the extracted core tunes ss_cold at code 1 (-0.42%) with a step of 2.1% there, and its Q is 8.6 to 12.2 against 44 on the schematic. In copies of the earlier extracted netlist at tt (Q 8.5), taking out every wiring capacitance on the six resonator nets gave Q of 12.5, taking out those of the op-amp's inner nets gave 9.2, and four more Cq units gave 16.9, so no single part brings back the schematic's 44. The loop of the modulator still runs the schematic core with the estimates.
+- **Wiring far over the estimates (open).** The drawn core carries 179 and 176 fF on vip and vin, 280 and 278 fF on vop and von, and 138 and 137 fF on mp and mn, against the 35, 30 and 28 fF that `core_wires` estimates. About half of the output load is the metal of the output devices (W = 560 um and 180 um). The bank's range moves down by about 10%, so the extracted core tunes ss_cold at code 1 (-0.42%) with a step of 2.1% there, and its Q is 8.9 to 12.8 against 44 on the schematic. In copies of the earlier extracted netlist at tt (Q 8.5), taking out every wiring capacitance on the six resonator nets gave Q of 12.5, taking out those of the op-amp's inner nets gave 9.2, and four more Cq units gave 16.9, so no single part brings back the schematic's 44. The loop of the modulator still runs the schematic core with the estimates.
 - **Which wiring damps the resonator.** Because Q comes from a near balance of the R1 damping against the positive feedback of R2-C2 and Cq, a coupling either damps or sharpens the resonator, depending on which element it adds to. In copies of the extracted netlist at tt (Q 8.5), taking out one kind of coupling at a time gave the changes below. Capacitance from mp and mn to the supplies and couplings that add to C1 damp, while those that add to C2 or Cq sharpen. Loads on the outputs and the virtual grounds hardly matter.
 
 | Coupling taken out | fF a side | Q at tt |
@@ -125,5 +125,5 @@ Code 0 resonates at 38.5 MHz at ff_hot_rc_high and at 71.4 MHz at ss_cold_rc_low
 | mp to vip, mn to vin (adds to C2) | 14 to 19 | 7.9 |
 | mp, mn to the C2 banks' bottom plates | 65 | 7.8 |
 
-  The layout was changed along these lines. The C2 bank now sits next to the corridor, so mp and mn need no strap across the C1 bank, and the fixed C2 capacitors come first from the corridor. The fixed C1 capacitors have 2 um top contacts at their top edge, because Magic counts the metal4 over a plate as 3.6 fF between the plates of a 17 um unit, on top of the kit's model (1.3 fF with the short contact). The channel router keeps vip off the track beside von, mp off the one beside von, and likewise on the other half. Together these raised Q from 8.5, 7.6 and 10.4 to 9.5, 8.6 and 12.2 at tt, ss_cold and ff_hot. A blank track beside every resonator net, narrower channel tracks (0.2 um), 2 um more space between the fixed capacitors, and short contacts on the fixed C2 capacitors too each lowered Q by 0.02 to 0.15, because they also took out couplings that add to C2 or Cq.
+  The layout was changed along these lines. The C2 bank now sits next to the corridor, so mp and mn need no strap across the C1 bank, and the fixed C2 capacitors come first from the corridor. The fixed C1 capacitors have 2 um top contacts at their top edge, because Magic counts the metal4 over a plate as 3.6 fF between the plates of a 17 um unit, on top of the kit's model (1.3 fF with the short contact). The channel router keeps vip off the track beside von, mp off the one beside von, and likewise on the other half. In the corridor, mp runs beside vip instead of between two static nets. Together these raised Q from 8.5, 7.6 and 10.4 to 9.8, 8.9 and 12.8 at tt, ss_cold and ff_hot. A blank track beside every resonator net, narrower channel tracks (0.2 um), 2 um more space between the fixed capacitors, short contacts on the fixed C2 capacitors too, Cq placed before C1, and t1 moved 0.6 um away from mp each lowered Q by 0.02 to 0.15, because they also took out couplings that add to C2 or Cq or moved the channel tracks.
 - **Junction area of shorted dummies (tool).** Magic's extraction, as signoff runs it, gives a transistor whose drain and source are one net the whole diffusion area of that net. Each bank dummy on vop or von (body on vin or vip) then carries about 31 um2 of the output stage's drain junction, between an output and its virtual ground, across C1. In a copy of the extracted netlist with each such dummy set back to its own area, the core bench gave Q of 12 to 17 instead of 8 to 11 and ss_cold at code 2 (-0.60%). With that correction and no wiring capacitance, tt gave Q of 40.8, so the devices themselves extract correctly. The cause lies in the extraction of a flattened layout. The extractor merges the two sides of a shorted device into one terminal and adds the missing one with no area, and the netlister then gives that terminal the whole area of its node. The first such device met on a node takes it, and the others on the node get none. Which dummy gets it changes with the drawing, but every dummy on von, vop, mp and mn has its body on a virtual ground, so no order helps, and the flattening leaves no hierarchy to separate the two sides. No drawing of the dummies was found that avoids it.
