@@ -11,8 +11,9 @@ snap internal
 
 # Spines of the nets that run from the op-amp to the banks, in the free
 # corridor between the bank halves, with a static net between any two of
-# the resonator's nodes
-set corridor {outn -10.2 t0 -8.7 vip -7.2 t1 -5.7 mp -4.2 t2 -2.7 vdd -1.8 t3 -0.9 t4 0 a0 0.9 a1 1.8 a2 2.7 mn 4.2 a3 5.7 vin 7.2 outp 10.2}
+# the resonator's nodes. Only m runs beside its virtual ground, since that
+# coupling adds to C2, while a static neighbour would load m.
+set corridor {outn -10.2 t0 -8.7 vip -7.2 mp -5.7 t1 -4.2 t2 -2.7 vdd -1.8 t3 -0.9 t4 0 a0 0.9 a1 1.8 a2 2.7 a3 4.2 mn 5.7 vin 7.2 outp 10.2}
 set inner 11.5
 
 # Op-amp rows from y = 0
@@ -31,33 +32,35 @@ set chr2_bottom [expr {$resistor_bottom + max($height_left, $height_right) + 0.6
 set chr2_top [expr {$chr2_bottom + 8.0}]
 lappend channels chr $top_opamp $resistor_bottom chr2 $chr2_bottom $chr2_top
 
-# Capacitors of both halves above it, from the corridor outwards
+# Capacitors of both halves above it, from the corridor outwards, C2 first
+# to keep the m node short. C1 takes short top contacts, since any plate
+# coupling on it adds to the negative feedback and damps the resonator.
 set mim_y [expr {$chr2_top + 1.4}]
 set fixed 16.865
 set small 2.3
 set left_caps [list \
+    [list $fixed $fixed 1 1 vip mp] \
+    [list $fixed $fixed 1 1 vip mp] \
+    [list $fixed $fixed 1 1 vip outn 2.0] \
     [list $small $small 3 3 vip outp] \
-    [list $fixed $fixed 1 1 vip outn] \
-    [list $fixed $fixed 1 1 vip mp] \
-    [list $fixed $fixed 1 1 vip mp] \
     [list 4.5 4.5 1 1 outn cms] \
     [list 5 2 1 1 cms vcm]]
 set right_caps [list \
+    [list $fixed $fixed 1 1 vin mn] \
+    [list $fixed $fixed 1 1 vin mn] \
+    [list $fixed $fixed 1 1 vin outp 2.0] \
     [list $small $small 3 3 vin outn] \
-    [list $fixed $fixed 1 1 vin outp] \
-    [list $fixed $fixed 1 1 vin mn] \
-    [list $fixed $fixed 1 1 vin mn] \
     [list 4.5 4.5 1 1 outp cms]]
 set x [expr {-$inner - 0.8}]
 foreach cap $left_caps {
-    lassign $cap w h count columns top bottom
+    lassign $cap w h count columns top bottom contact
     set x [expr {$x - [network::capacitor_width $w $count $columns]}]
-    network::capacitor $x $mim_y $w $h $count $columns $top $bottom chr2
+    network::capacitor $x $mim_y $w $h $count $columns $top $bottom chr2 $contact
 }
 set x [expr {$inner + 0.8}]
 foreach cap $right_caps {
-    lassign $cap w h count columns top bottom
-    set x [network::capacitor $x $mim_y $w $h $count $columns $top $bottom chr2]
+    lassign $cap w h count columns top bottom contact
+    set x [network::capacitor $x $mim_y $w $h $count $columns $top $bottom chr2 $contact]
 }
 set base [expr {$mim_y + $fixed + 0.4 + 3.2}]
 
@@ -101,15 +104,15 @@ foreach net $bank::gate_tracks {
 }
 
 # Bank tracks into the corridor
-foreach {net y side} [list vip $bank::track_vg -1 outn $bank::track_x -1 outn $bank::ptrack_x -1 \
-        vin $bank::track_vg 1 outp $bank::track_x 1 outp $bank::ptrack_x 1] {
+foreach {net y side} [list vip $bank::track_vg -1 mp $bank::track_m -1 mp $bank::ptrack_m -1 \
+        vin $bank::track_vg 1 mn $bank::track_m 1 mn $bank::ptrack_m 1] {
     set x [dict get $corridor $net]
     draw::wire m2 0.36 [expr {$side * $inner}] [expr {$base + $y}] $x [expr {$base + $y}]
     draw::via via2 $x [expr {$base + $y}]
 }
 
 # Straps of the outer banks down into the corridor
-foreach {net side} {mp -1 mn 1} {
+foreach {net side} {outn -1 outp 1} {
     set x [dict get $corridor $net]
     set y [expr {$base + $bank::strap_outer}]
     draw::rect m4 [expr {$side * $inner}] [expr {$y - 0.3}] $x [expr {$y + 0.3}]
