@@ -126,4 +126,4 @@ Code 0 resonates at 38.5 MHz at ff_hot_rc_high and at 71.4 MHz at ss_cold_rc_low
 | mp, mn to the C2 banks' bottom plates | 65 | 7.8 |
 
   The layout was changed along these lines. The C2 bank now sits next to the corridor, so mp and mn need no strap across the C1 bank, and the fixed C2 capacitors come first from the corridor. The fixed C1 capacitors have 2 um top contacts at their top edge, because Magic counts the metal4 over a plate as 3.6 fF between the plates of a 17 um unit, on top of the kit's model (1.3 fF with the short contact). The channel router keeps vip off the track beside von, mp off the one beside von, and likewise on the other half. In the corridor, mp runs beside vip instead of between two static nets. Together these raised Q from 8.5, 7.6 and 10.4 to 9.8, 8.9 and 12.8 at tt, ss_cold and ff_hot. A blank track beside every resonator net, narrower channel tracks (0.2 um), 2 um more space between the fixed capacitors, short contacts on the fixed C2 capacitors too, Cq placed before C1, and t1 moved 0.6 um away from mp each lowered Q by 0.02 to 0.15, because they also took out couplings that add to C2 or Cq or moved the channel tracks.
-- **Junction area of shorted dummies (tool).** Magic's extraction, as signoff runs it, gives a transistor whose drain and source are one net the whole diffusion area of that net. Each bank dummy on vop or von (body on vin or vip) then carries about 31 um2 of the output stage's drain junction, between an output and its virtual ground, across C1. In a copy of the extracted netlist with each such dummy set back to its own area, the core bench gave Q of 12 to 17 instead of 8 to 11 and ss_cold at code 2 (-0.60%). With that correction and no wiring capacitance, tt gave Q of 40.8, so the devices themselves extract correctly. The cause lies in the extraction of a flattened layout. The extractor merges the two sides of a shorted device into one terminal and adds the missing one with no area, and the netlister then gives that terminal the whole area of its node. The first such device met on a node takes it, and the others on the node get none. Which dummy gets it changes with the drawing, but every dummy on von, vop, mp and mn has its body on a virtual ground, so no order helps, and the flattening leaves no hierarchy to separate the two sides. No drawing of the dummies was found that avoids it.
+- **Junction area of shorted dummies (tool).** Magic's extraction, as signoff runs it, gives a transistor whose drain and source are one net the whole diffusion area of that net. Each bank dummy on vop or von (body on vin or vip) then carries about 31 um2 of the output stage's drain junction, between an output and its virtual ground, across C1. In a copy of the extracted netlist with each such dummy set back to its own area, the core bench gave Q of 12 to 17 instead of 8 to 11 and ss_cold at code 2 (-0.60%). With that correction and no wiring capacitance, tt gave Q of 40.8, so the devices themselves extract correctly. The cause lies in the extraction of a flattened layout. The extractor merges the two sides of a shorted device into one terminal and adds the missing one with no area, and the netlister then gives that terminal the whole area of its node. The first such device met on a node takes it, and the others on the node get none. Which dummy gets it changes with the drawing, but every dummy on von, vop, mp and mn has its body on a virtual ground, so no order helps, and the flattening leaves no hierarchy to separate the two sides. No drawing of the dummies was found that avoids it. On the present layout, a copy of the extracted core at tt with the four dummies that carry a whole node's area (two on vop and von, two on mp and mn) set to their own area gave Q of 18.0 at -0.02%, and with two more Cq units a side 38.7 at -0.69%, while four more made the poles cross into the right half-plane (Q of -575). A dummy whose drain is left as a node of its own, so that its two sides are different nets, and five Cq units are therefore the next step, together with moving the loop onto the extracted core.
