@@ -33,7 +33,7 @@ The loop is second order with the noise transfer function 1 + z^-2. One fully di
 
 ## Results
 
-Every figure below comes from the schematic, with the estimated wire loads of each parent, and was made by `.ci/run` (`make check`) on a clean clone on 2026-12-20. Every seed is fixed, so a sign-off run of the same design repeats them. ngspice has no noise in transient, so the SNDR covers quantization and distortion only, and the noise figure is a `.noise` estimate with the clock held.
+Every figure below comes from the schematic, with the estimated wire loads of each parent, and was made by `.ci/run` (`make check`) on a clean clone on 2026-12-20, the last of three such runs of this design that day, which gave the same figures because every seed is fixed. Only the run times below differ between them. ngspice has no noise in transient, so the SNDR covers quantization and distortion only, and the noise figure is a `.noise` estimate with the clock held.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -80,14 +80,14 @@ The open rows and their reasons are listed in `signoff/pending`, and `doc/failur
 
 ### Run time
 
-Each modulator run of 560 periods at one corner took 450 to 599 s of elapsed time (7.5 to 10 minutes) in that CI run, with seven of them and the other testbenches sharing eight cores, and held at most 461 MB. ngspice's own `rusage` at the end of the modulator testbench prints both figures into its log.
+Each modulator run of 560 periods at one corner took 619 to 702 s of elapsed time (10.3 to 11.7 minutes) in that CI run, with seven of them and the other testbenches sharing eight cores, and held at most 461 MB. ngspice's own `rusage` at the end of the modulator testbench prints both figures into its log.
 
 | Run | tt | ss_cold | ff_hot | Mismatch samples at tt |
 |---|---|---|---|---|
-| Modulator, elapsed | 597 s | 544 s | 450 s | 521 to 599 s |
+| Modulator, elapsed | 619 s | 702 s | 653 s | 648 to 683 s |
 | Modulator, largest memory | 460 MB | 461 MB | 460 MB | 460 MB |
 
-In that run the testbenches of `signoff/chaband.toml` took 658 s and its planted fault 78 s on eight cores, `signoff/core.toml` took under a minute, and the whole of `.ci/run` took 13 minutes. On two cores the seven modulator runs alone need about 35 minutes, which keeps CI well inside its limit. One modulator run meets the 12-minute target, but not yet the goal of 8 minutes.
+In that run the testbenches of `signoff/chaband.toml` took 760 s and its planted fault 79 s on eight cores, and `signoff/core.toml` took under a minute. The whole of `.ci/run` took 15 minutes of elapsed time and 102 CPU-minutes (user and system time of all its processes), so a two-core machine needs about 55 minutes, inside CI's limit. One modulator run meets the 12-minute target, but not yet the goal of 8 minutes.
 
 ## Resonator core layout
 
