@@ -3,8 +3,8 @@
 
 set -u
 out=build/signoff/sim
-log=$out/signoff.log
-mkdir -p "$out"
+log=build/signoff/sim.log
+mkdir -p build/signoff
 
 echo "running the modulator bench at tt (one run, no mismatch samples)"
 signoff sim signoff/chaband.toml modulator --corner tt --samples 0 --out "$out" >"$log" 2>&1 &

@@ -87,7 +87,7 @@ Each modulator run of 560 periods at one corner took 619 to 702 s of elapsed tim
 | Modulator, elapsed | 619 s | 702 s | 653 s | 648 to 683 s |
 | Modulator, largest memory | 460 MB | 461 MB | 460 MB | 460 MB |
 
-In that run the testbenches of `signoff/chaband.toml` took 760 s and its planted fault 79 s on eight cores, and `signoff/core.toml` took under a minute. The whole of `.ci/run` took 15 minutes of elapsed time and 102 CPU-minutes (user and system time of all its processes), so a two-core machine needs about 55 minutes, inside CI's limit. One modulator run meets the 12-minute target, but not yet the goal of 8 minutes.
+In that run the testbenches of `signoff/chaband.toml` took 760 s and its planted fault 79 s on eight cores, and `signoff/core.toml` took under a minute. The whole of `.ci/run` took 15 minutes of elapsed time and 102 CPU-minutes (user and system time of all its processes), so a two-core machine needs about 55 minutes, inside CI's limit. Run alone by `make sim` on a fresh clone, the modulator at tt took 10.0 minutes and 9.8 CPU-minutes, with the same 48.8 dB. One modulator run meets the 12-minute target, but not yet the goal of 8 minutes.
 
 ## Resonator core layout
 

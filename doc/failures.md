@@ -91,6 +91,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **KLU lost the nodesets.** With `.option klu` the modulator's operating point did not converge by Newton iteration even at tt, gmin stepping dropped the nodesets, and the register came up in another state than 0011. The first decision then differed from the tight-tolerance run. At ss_cold, `noopiter` sent the operating point straight to gmin stepping and left the SR latches at 0.78 V, between the rails, so the deck stopped. The modulator deck uses the default sparse solver without `noopiter`, whose Newton iteration converges at every corner. With the operating point found at once and the smaller tuning plots, a run takes 7.5 to 10 minutes of elapsed time and 461 MB in the CI run, against 22.9 CPU-minutes and 2.04 GB before.
 - **Noise analysis falls back from Newton iteration (open).** In the noise testbench a plain operating point at the chosen code converges by Newton iteration at every corner, with every latch on its rail, but the operating point that `noise` computes for itself falls back to gmin stepping at tt and ff_hot and to ngspice's transient method at ss_cold, after BSIM4 reports about 640 drain and source conductances reset to 1e3 S. Only that analysis reports them. The noise figure rests on that fallback, which signoff notes, and the cause is not found yet.
 - **Operating point of the extracted core's testbench (open).** In `benches/core_resonator.sp` the operating point of the extracted core falls back through gmin and source stepping to ngspice's transient method at every corner, which signoff notes. The core alone holds no latch, so the tuning pins still set the bank, but the centre on the extracted core rests on that fallback until its nodesets converge by Newton iteration.
+- **`make sim` stopped on a fresh clone.** The script wrote its own log into the folder that it then gave `signoff sim` as `--out`, and signoff refuses a folder that holds files it did not write. The log now sits beside that folder (build/signoff/sim.log).
 - **Decisions follow reltol from the second period (open).** With the sparse solver and Newton iteration in both runs, the project's settings (reltol=1e-3) and a reltol=1e-4 run of the same 40 periods at tt pick the same tuning code but differ from the second decision on (+1 against 0). The record in `benches/decisions_tight.txt` was made again on the present netlist, and `make decisions` reports the difference. The run-time target rests on this comparison, so no solver setting was changed on the strength of SNDR alone.
 
 ## Crossed-corner runs
