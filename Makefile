@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tools packages netlists layout sim decisions decisions-record check test signoff crossed clean
+.PHONY: all tools packages netlists layout sim decisions decisions-record chip-state check test signoff crossed clean
 
 all: netlists
 
@@ -28,7 +28,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | tools
 
 # Resonator core drawn by Magic, and its schematic for LVS without the
 # estimated wire loads
-layout: netlists build/layout/core.mag build/layout/core.spice
+layout: netlists build/layout/core.mag build/layout/core.spice build/layout/blocks.spice
 
 build/layout/core.mag: $(wildcard layout/*.tcl) | tools
 	@mkdir -p build/layout
@@ -39,6 +39,13 @@ build/layout/core.mag: $(wildcard layout/*.tcl) | tools
 build/layout/core.spice: spice/core.spice build/xschem/opamp.spice build/xschem/cap_bank.spice
 	@mkdir -p build/layout
 	{ cat build/xschem/opamp.spice build/xschem/cap_bank.spice; grep -v '^xwires ' spice/core.spice; } > $@
+
+# The other blocks' schematics as subcircuits, for the testbench that runs the
+# drawn core in the whole top level
+BLOCKS := bias comparator dac_cell clocking
+build/layout/blocks.spice: $(BLOCKS:%=build/xschem/%.spice)
+	@mkdir -p build/layout
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $^ > $@
 
 # Modulator at the typical corner
 sim: packages netlists
@@ -51,6 +58,11 @@ decisions: packages netlists
 # Rewrite that record after a change to the circuit
 decisions-record: packages netlists
 	python3 -m chaband.decisions --record
+
+# Rewrite the chip-state nodesets of the drawn-core testbench after a change
+# to the blocks around the core
+chip-state: packages netlists layout
+	python3 scripts/chip_state.py
 
 test: packages
 	python3 -m pytest -v tests

@@ -1,5 +1,6 @@
 * DAC pulse edges for the loop fit
 
+.include ../spice/core.spice
 .include ../spice/chaband.spice
 .include host_iref.spice
 

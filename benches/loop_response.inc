@@ -16,6 +16,7 @@ Rclk clk_source clk 50
 Ivg xdut.vin xdut.vip dc 0 ac 0
 Isum xdut.sn xdut.sp dc 0 ac 0
 
+.include trim_nodes.inc
 .include trim.inc
 
 .control

@@ -24,6 +24,7 @@ Rinn inn_source inn 50
 Vclk clk_source 0 pulse(0 {vdd} {first_edge} 50p 50p {period/2-50p} {period})
 Rclk clk_source clk 50
 
+.include trim_nodes.inc
 .include trim.inc
 
 .control

@@ -1,5 +1,6 @@
 chaband power-up of the resonator
 
+.include ../spice/core.spice
 .include ../spice/chaband.spice
 .include host_iref.spice
 

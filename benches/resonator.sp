@@ -12,6 +12,7 @@ Rinn inn_source inn 50
 Vclk clk_source 0 0
 Rclk clk_source clk 50
 
+.include trim_nodes.inc
 .include trim.inc
 
 .control

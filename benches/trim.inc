@@ -3,7 +3,6 @@
 * The deck sets the tune pins through sources vt0 to vt4, holds the clock
 * low and drives an AC signal into the input. The search leaves the chosen
 * code on the pins and in trim_code, and the peak of every code in trim_peaks.
-.include trim_nodes.inc
 
 .control
 * Check every latch node against the rails

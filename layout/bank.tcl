@@ -273,9 +273,11 @@ proc bank::slot {slot x1 x2 base side tracks strap_top} {
 }
 
 # A dummy column of capacitor units at an end of the array, its plates
-# shorted by a via from the top strip down to the bottom plate. Returns its
-# width.
+# shorted by a via from the top strip down to the bottom plate and tied to
+# the virtual-ground track below, since a floating plate leaves the
+# extracted netlist without an operating point. Returns its width.
 proc bank::dummy {x base side type} {
+    variable track_vg
     variable unit_c
     variable unit_e
     variable mim_space
@@ -293,6 +295,7 @@ proc bank::dummy {x base side type} {
     set cx [expr {$left + $size / 2.0}]
     draw::rect m4 [expr {$cx - 0.205}] [expr {$base + 1.3}] [expr {$cx + 0.205}] [expr {$top - 0.2}]
     draw::via via3 $cx [expr {$base + 1.5}]
+    draw::via via2 [expr {$cx - 0.8}] [expr {$base + $track_vg}]
     return $width
 }
 

@@ -4,26 +4,27 @@ namespace eval network {}
 
 # Resistors left to right: name, generator, parameters, bottom net, top net.
 # The two halves mostly mirror each other about x = 0. The R1 and R2 units of each
-# half form one matched row with a shorted dummy unit at each end.
+# half form one matched row with a shorted dummy unit at each end, whose top
+# net is "-".
 proc network::resistors {} {
     set high sky130_fd_pr__res_high_po_0p35
     set left [list \
         [list rs2 $high {l 14.72 nx 3 snake 1} cms outn] \
         [list rz2 sky130_fd_pr__res_high_po_1p41 {l 5} zn outn] \
         [list rg1 sky130_fd_pr__res_generic_po {w 4 l 0.5 lmin 0.5} gp vip] \
-        [list rdpa $high {l 3.05} - -] \
+        [list rdpa $high {l 3.05} vip -] \
         [list r1p $high {l 3.05} vip outn] \
         [list r2pa $high {l 3.05} mp outp] \
         [list r2pb $high {l 3.05} mp outp] \
-        [list rdpb $high {l 3.05} - -] \
+        [list rdpb $high {l 3.05} vip -] \
         [list rt $high {l 9.1} vcm cms]]
     set right [list \
         [list rcm sky130_fd_pr__res_generic_po {w 1 l 1 lmin 0.5} cmg cmc] \
-        [list rdnb $high {l 3.05} - -] \
+        [list rdnb $high {l 3.05} vin -] \
         [list r2nb $high {l 3.05} mn outn] \
         [list r2na $high {l 3.05} mn outn] \
         [list r1n $high {l 3.05} vin outp] \
-        [list rdna $high {l 3.05} - -] \
+        [list rdna $high {l 3.05} vin -] \
         [list rg2 sky130_fd_pr__res_generic_po {w 4 l 0.5 lmin 0.5} gn vin] \
         [list rz1 sky130_fd_pr__res_high_po_1p41 {l 5} zp outp] \
         [list rs1 $high {l 14.72 nx 3 snake 1} cms outp]]
@@ -139,9 +140,12 @@ proc network::place_resistors {group x y below above} {
         set top_x [expr {($x1 + $x2) / 2.0}]
         set top_y [expr {($y1 + $y2) / 2.0}]
 
-        # A dummy's heads are shorted over its body, the others go to tracks
-        if {$bottom eq "-"} {
+        # A dummy's heads are shorted over its body and tied to its half's
+        # virtual ground, so that no poly is left floating; the others go to
+        # tracks
+        if {$top eq "-"} {
             draw::wire m1 0.29 $bottom_x $bottom_y $top_x $top_y
+            rows::pin $below $bottom $bottom_x $bottom_y
         } else {
             rows::pin $below $bottom $bottom_x $bottom_y
             rows::pin $above $top $top_x $top_y

@@ -1,6 +1,8 @@
 * chaband top level
 
-.include core.spice
+* The resonator core comes from core.spice (schematic) or from the drawn
+* core's extraction; the deck that uses this file includes one of them.
+
 .include resonator.spice
 .include quantizer.spice
 .include dac.spice

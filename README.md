@@ -31,19 +31,21 @@ The loop is second order with the noise transfer function 1 + z^-2. One fully di
 | t0 to t4 | digital in, static | Binary centre-tuning code (t4 is the MSB) |
 | d0 to d3 | digital out | Thermometer output (d0 has the lowest threshold), changes after the falling clock edge |
 
+Choose the code on each part at its own supply and temperature, as the one that puts the resonator's peak (the output's noise notch) nearest 40 MHz, and choose it again when the temperature changes, because one code does not hold the centre within 1% from -40 to 85 C. Neighbouring codes lie 1.5 to 2.1% apart. In the drawn-core testbench of the whole chip at typical, a code held from 27 C moves the centre by about +2.4% at -40 C and -3.0% at 85 C, and the supply moves it by 0.6% from 1.71 to 1.89 V. The codes in the tables below are those of the simulated corners, and a part needs its own.
+
 ## Results
 
-Every figure below comes from the schematic, with the estimated wire loads of each parent, and was made by `.ci/run` (`make check`) on a clean clone on 2026-12-20, the last of three such runs of this design that day, which gave the same figures because every seed is fixed. Only the run times below differ between them. ngspice has no noise in transient, so the SNDR covers quantization and distortion only, and the noise figure is a `.noise` estimate with the clock held.
+Every figure below comes from the schematic, with the estimated wire loads of each parent, and was made by `.ci/run` (`make check`) on a clean clone on 2026-12-20, the last of three such runs of this design that day, which gave the same figures because every seed is fixed. Only the run times below differ between them. ngspice has no noise in transient, so the SNDR covers quantization and distortion only, and the noise figure is a `.noise` estimate with the clock held. The drawn core is not yet in these testbenches. With it in the whole chip, the SNDR sits at the 40 dB limit at typical and fails at ss_cold and at slow transistors, 85 C, and the CMFB phase margin fails at ff_hot, as the status column says.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Resonator centre error after tuning | within 1% | +0.42% (code 15) | -0.31% (code 3) | +0.29% (code 30) | met |
 | Op-amp phase margin in the resonator | at least 55 deg | 92.7 | 93.7 | 90.4 | met |
-| CMFB phase margin | at least 50 deg | 73.1 | 85.2 | 59.1 | met |
+| CMFB phase margin | at least 50 deg | 73.1 | 85.2 | 59.1 | met on the schematic; fails with the drawn core at ff_hot |
 | Bias start-up, worst of 10 ns, 1 us, 100 us ramps | at most 2 us | 0.48 us | 0.56 us | 0.41 us | met |
 | Input-referred noise, 39 to 41 MHz | at most 45 nV/rtHz | 39.6 | 35.4 | 41.4 | met |
-| Transistor SNDR, -6 dBFS, 512 points | at least 40 dB at tt | 48.8 dB | | | met |
-| Transistor SNDR at every corner | at least 36 dB | 48.8 dB | 40.8 dB | 48.5 dB | met |
+| Transistor SNDR, -6 dBFS, 512 points | at least 40 dB at tt | 48.8 dB | | | met on the schematic; at the 40 dB limit with the drawn core |
+| Transistor SNDR at every corner | at least 36 dB | 48.8 dB | 40.8 dB | 48.5 dB | met on the schematic; fails with the drawn core at ss_cold and at slow transistors, 85 C |
 | Transistor SNDR, four mismatch samples at tt | at least 36 dB | 40.3 to 50.7 dB | | | met |
 | Supply power while converting | at most 15 mW at tt | 5.66 mW | 3.98 mW | 8.05 mW | met |
 | Model SNDR, agreement, output logic | | | | | not built |
@@ -91,25 +93,35 @@ In that run the testbenches of `signoff/chaband.toml` took 760 s and its planted
 
 ## Resonator core layout
 
-The core is drawn by `layout/core.tcl` in Magic with the PDK's device generators, and `make layout` writes it to `build/layout/core.mag` with its GDS. The op-amp fills three rows at the bottom: the nfet sinks and output stage, the input pair with its cascode and the CMFB pair, and the pfet loads with the output pfets. The decoder of the banks sits at the left end of the first and third rows. The input pair is one 18-finger device, interdigitated ABBAABBA in finger pairs, with a shorted dummy finger at each end. Above the op-amp come the row of resistors, the fixed capacitors over the CMFB sense resistors, and the two halves of the tuning bank, the vip side on the left and the vin side on the right. In each half the C2 bank sits next to the corridor and the C1 bank outside it, and the fixed C2 capacitors come first from the corridor, so that mp and mn stay short. The fixed C1 capacitors have short top contacts at their top edge. Each half keeps its switches in an isolated p-well on its virtual ground, under the capacitor units of each bit, with a shorted dummy column of units at each end of its array. The R1 and R2 units of each half stand in one row with a shorted dummy unit at each end. The nets between the op-amp and the banks run as metal3 spines in a corridor on the axis, with a static net between any two of the resonator's nodes, except that mp runs beside vip and mn beside vin, whose coupling adds to C2. In the routing channels, vip does not take the track beside von, nor vin the one beside vop, because that coupling adds to C1. mp does not run beside von, nor mn beside vop, because that coupling damps the resonator. `doc/core_layout.png` shows the result, drawn by `doc/layout_png.py`.
+The core is drawn by `layout/core.tcl` in Magic with the PDK's device generators, and `make layout` writes it to `build/layout/core.mag` with its GDS. The op-amp fills three rows at the bottom: the nfet sinks and output stage, the input pair with its cascode and the CMFB pair, and the pfet loads with the output pfets. The decoder of the banks sits at the left end of the first and third rows. The input pair is one 18-finger device, interdigitated ABBAABBA in finger pairs, with a shorted dummy finger at each end. Above the op-amp come the row of resistors, the fixed capacitors over the CMFB sense resistors, and the two halves of the tuning bank, the vip side on the left and the vin side on the right. In each half the C2 bank sits next to the corridor and the C1 bank outside it, and the fixed C2 capacitors come first from the corridor, so that mp and mn stay short. The fixed C1 capacitors have short top contacts at their top edge. Each half keeps its switches in an isolated p-well on its virtual ground, under the capacitor units of each bit, with a shorted dummy column of units at each end of its array. The R1 and R2 units of each half stand in one row with a shorted dummy unit at each end. Every dummy is tied to the virtual ground of its half. The nets between the op-amp and the banks run as metal3 spines in a corridor on the axis, with a static net between any two of the resonator's nodes, except that mp runs beside vip and mn beside vin, whose coupling adds to C2. In the routing channels, vip does not take the track beside von, nor vin the one beside vop, because that coupling adds to C1. mp does not run beside von, nor mn beside vop, because that coupling damps the resonator. `doc/core_layout.png` shows the result, drawn by `doc/layout_png.py`.
 
-`signoff/core.toml` signs the core off with DRC, LVS, extraction and the `resonator` testbench (`benches/core_resonator.sp`). The testbench tunes the extracted core alone, with its input resistors, 60 fF on each output, 40 fF on each virtual ground and 20 uA of bias from two host generators. The planted fault `layout/faults/missing_strap_via.patch` leaves out the via that joins the outer (C1) banks' top plates to their net, and LVS must fail on it.
+`signoff/core.toml` signs the core off with DRC, LVS, extraction and two testbenches. The `resonator` testbench (`benches/core_resonator.sp`) tunes the extracted core alone, with its input resistors, 60 fF on each output, 40 fF on each virtual ground and 20 uA of bias from two host generators. The `chip` testbench (`benches/core_chip.sp`) tunes it inside the whole top level, biased by the chip's own constant-gm cell from the host's iref generator and loaded by the quantizer, the DACs and the top level's wires, at -40, 27 and 85 C at each corner. Its operating point starts from the chip state in `benches/chip_state.inc`, which `make chip-state` writes. The planted fault `layout/faults/missing_strap_via.patch` leaves out the via that joins the outer (C1) banks' top plates to their net, and LVS must fail on it.
 
-| Figure, extracted layout | tt | ss_cold | ff_hot |
+| Figure, extracted layout, `resonator` testbench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Centre error after tuning (within 1%) | +0.41% (code 10) | -0.41% (code 1) | -0.62% (code 24) |
-| Peak at code 0 and code 31 | 47.5, 28.9 MHz | 40.7, 23.7 MHz | 57.2, 36.1 MHz |
-| Signed Q at the chosen code | 9.8 | 8.9 | 12.8 |
+| Centre error after tuning (within 1%) | +0.11% (code 10) | -0.73% (code 1) | +0.63% (code 23) |
+| Peak at code 0 and code 31 | 47.3, 28.8 MHz | 40.5, 23.7 MHz | 57.0, 36.1 MHz |
+| Signed Q at the chosen code | 9.5 | 8.6 | 12.0 |
+
+In the whole chip, the `chip` testbench gives these centre errors after tuning, against the limit of 1% (row `chip_centre`):
+
+| Corner | -40 C | 27 C | 85 C | Status |
+|---|---|---|---|---|
+| tt, 1.8 V | -0.02% (code 11) | +0.61% (code 9) | -0.79% (code 8) | met |
+| ss, 1.71 V, R and C high | -3.57% (code 0) | -5.73% (code 0) | -8.65% (code 0) | fails, out of reach |
+| ff, 1.89 V, R and C low | +0.33% (code 28) | +0.56% (code 26) | -0.71% (code 25) | met |
+
+At slow transistors code 0, the highest centre of the bank, stays below 40 MHz. The kit's R and C spread 1.68:1 over the corners and -40 to 85 C, which is more than 31 steps of at most 2% can span, and the constant-gm bias makes the op-amp's pull on the centre follow the RC product. Three attempts to mend it are recorded in the section "Drawn core in the whole top level" of the design failures, and the row stays open.
 
 These figures come from the extracted layout, in the CI run named above. The core covers 230 by 188 um (43,300 um2). Magic extracts 3.40 pF of wiring capacitance in all, and these loads on the resonator's nodes, against the estimates that the schematic carries:
 
 | Net | Extracted | Estimate |
 |---|---|---|
-| vip, vin | 179, 176 fF | 35 fF |
+| vip, vin | 203, 200 fF | 35 fF |
 | vop, von | 280, 278 fF | 30 fF |
 | mp, mn | 138, 137 fF | 28 fF |
 
-About half of the output load is the metal of the output devices themselves (W = 560 um and 180 um), and the switch wells add 44 fF to each virtual ground. The parasitics move the bank's range down by about 10% against the core's schematic, so ss_cold is tuned at code 1 with one code left above it, and its step of 2.1% there means that the nearest code can sit up to 1.05% off. Note that Magic gives a transistor whose drain and source are one net the whole diffusion area of that net. The bank's dummies on von and vop carry the output stage's drain area that way, which puts about 30 um2 of junction between each output and its virtual ground in the extracted netlist. This, and not the wiring, holds the extracted Q far below the schematic's 44 (see the section "Drawn core" of the design failures).
+About half of the output load is the metal of the output devices themselves (W = 560 um and 180 um), and the switch wells add 44 fF to each virtual ground. The parasitics move the bank's range down by about 10% against the core's schematic, so ss_cold is tuned at code 1 with one code left above it, and its step of 2.1% there means that the nearest code can sit up to 1.04% off. Note that Magic gives a transistor whose drain and source are one net the whole diffusion area of that net. The bank's dummies on von and vop carry the output stage's drain area that way, which puts about 30 um2 of junction between each output and its virtual ground in the extracted netlist. This, and not the wiring, holds the extracted Q far below the schematic's 44 (see the section "Drawn core" of the design failures).
 
 ## Tools
 
@@ -131,6 +143,7 @@ The other targets are for design work:
 | `make decisions` | Runs 40 periods of the modulator at tt and compares its decisions with the tight-tolerance record in `benches/decisions_tight.txt` |
 | `make decisions-record` | Makes that record again after a change to the circuit |
 | `make crossed` | Runs the shortest testbench of each block at the crossed corners of `benches/crossed.toml`, outside CI |
+| `make chip-state` | Writes the chip-state nodesets of the drawn-core testbench (`benches/chip_state.inc`) again after a change to the blocks around the core |
 
 `.ci/run` installs what it uses and calls `make check`. The xschem leaf cells were first written by a script that is not part of the repository, and have been edited as schematics since.
 
@@ -141,6 +154,7 @@ The other targets are for design work:
 | `xschem/` | Leaf cells: opamp, cap_bank, comparator, dac_cell, clocking, bias |
 | `spice/` | Hand-written levels above them: core, resonator, quantizer, dac, chaband, each with its estimated wire loads |
 | `benches/` | ngspice testbenches, the host's iref generator and the tuning search |
+| `scripts/` | The tool check, the runners of `make sim` and `make crossed`, and the chip-state generator |
 | `chaband/` | Python: spectrum, coefficient solve, loop, tuning pick, ngspice reader, modulator post-processing |
 | `tests/` | pytest tests of the Python code, with their inputs in `tests/cases/` |
 | `layout/` | Magic Tcl scripts that draw the resonator core, and its planted layout fault |

@@ -90,7 +90,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **CMFB phase margin of 49.5 degrees at ff_hot** after the cascoded tail. A smaller CMFB pair (W = 3 um) gave 54.7 degrees but pushed its tail into triode (0.13 V), and the output common mode after power-up moved to +72 mV at ff_hot. Smaller or larger sense capacitors moved the margin by less than 2 degrees, a wider M13C cascode gave 64 degrees but broke the M13 to M3 ratio (+80 mV), and a smaller CMFB tail gave +310 mV. The pole at the source of the load cascodes limits the margin: M3C, M4C, M13C and M14C at L = 0.35 um with their W/L kept, and 4.5 um sense capacitors, give 59.2 degrees at ff_hot with the common mode within 10.5 mV at every corner.
 - **KLU lost the nodesets.** With `.option klu` the modulator's operating point did not converge by Newton iteration even at tt, gmin stepping dropped the nodesets, and the register came up in another state than 0011. The first decision then differed from the tight-tolerance run. At ss_cold, `noopiter` sent the operating point straight to gmin stepping and left the SR latches at 0.78 V, between the rails, so the deck stopped. The modulator deck uses the default sparse solver without `noopiter`, whose Newton iteration converges at every corner. With the operating point found at once and the smaller tuning plots, a run takes 7.5 to 10 minutes of elapsed time and 461 MB in the CI run, against 22.9 CPU-minutes and 2.04 GB before.
 - **Noise analysis falls back from Newton iteration (open).** In the noise testbench a plain operating point at the chosen code converges by Newton iteration at every corner, with every latch on its rail, but the operating point that `noise` computes for itself falls back to gmin stepping at tt and ff_hot and to ngspice's transient method at ss_cold, after BSIM4 reports about 640 drain and source conductances reset to 1e3 S. Only that analysis reports them. The noise figure rests on that fallback, which signoff notes, and the cause is not found yet.
-- **Operating point of the extracted core's testbench (open).** In `benches/core_resonator.sp` the operating point of the extracted core falls back through gmin and source stepping to ngspice's transient method at every corner, which signoff notes. The core alone holds no latch, so the tuning pins still set the bank, but the centre on the extracted core rests on that fallback until its nodesets converge by Newton iteration.
+- **Operating point of the extracted core's testbench.** In `benches/core_resonator.sp` the operating point of the extracted core fell back through gmin and source stepping to ngspice's transient method at every corner. The cause was eight floating nets in the drawn core, the shorted dummy columns at the ends of the four capacitor arrays and the four shorted dummy resistors, whose plates and heads were tied to nothing. Each dummy is now tied to the virtual ground of its half, and the testbench converges by Newton iteration at each corner.
 - **`make sim` stopped on a fresh clone.** The script wrote its own log into the folder that it then gave `signoff sim` as `--out`, and signoff refuses a folder that holds files it did not write. The log now sits beside that folder (build/signoff/sim.log).
 - **Decisions follow reltol from the second period (open).** With the sparse solver and Newton iteration in both runs, the project's settings (reltol=1e-3) and a reltol=1e-4 run of the same 40 periods at tt pick the same tuning code but differ from the second decision on (+1 against 0). The record in `benches/decisions_tight.txt` was made again on the present netlist, and `make decisions` reports the difference. The run-time target rests on this comparison, so no solver setting was changed on the strength of SNDR alone.
 
@@ -129,3 +129,22 @@ Code 0 resonates at 38.5 MHz at ff_hot_rc_high and at 71.4 MHz at ss_cold_rc_low
 
   The layout was changed along these lines. The C2 bank now sits next to the corridor, so mp and mn need no strap across the C1 bank, and the fixed C2 capacitors come first from the corridor. The fixed C1 capacitors have 2 um top contacts at their top edge, because Magic counts the metal4 over a plate as 3.6 fF between the plates of a 17 um unit, on top of the kit's model (1.3 fF with the short contact). The channel router keeps vip off the track beside von, mp off the one beside von, and likewise on the other half. In the corridor, mp runs beside vip instead of between two static nets. Together these raised Q from 8.5, 7.6 and 10.4 to 9.8, 8.9 and 12.8 at tt, ss_cold and ff_hot. A blank track beside every resonator net, narrower channel tracks (0.2 um), 2 um more space between the fixed capacitors, short contacts on the fixed C2 capacitors too, Cq placed before C1, and t1 moved 0.6 um away from mp each lowered Q by 0.02 to 0.15, because they also took out couplings that add to C2 or Cq or moved the channel tracks.
 - **Junction area of shorted dummies (tool).** Magic's extraction, as signoff runs it, gives a transistor whose drain and source are one net the whole diffusion area of that net. Each bank dummy on vop or von (body on vin or vip) then carries about 31 um2 of the output stage's drain junction, between an output and its virtual ground, across C1. In a copy of the extracted netlist with each such dummy set back to its own area, the core bench gave Q of 12 to 17 instead of 8 to 11 and ss_cold at code 2 (-0.60%). With that correction and no wiring capacitance, tt gave Q of 40.8, so the devices themselves extract correctly. The cause lies in the extraction of a flattened layout. The extractor merges the two sides of a shorted device into one terminal and adds the missing one with no area, and the netlister then gives that terminal the whole area of its node. The first such device met on a node takes it, and the others on the node get none. Which dummy gets it changes with the drawing, but every dummy on von, vop, mp and mn has its body on a virtual ground, so no order helps, and the flattening leaves no hierarchy to separate the two sides. No drawing of the dummies was found that avoids it. On the present layout, a copy of the extracted core at tt with the four dummies that carry a whole node's area (two on vop and von, two on mp and mn) set to their own area gave Q of 18.0 at -0.02%, and with two more Cq units a side 38.7 at -0.69%, while four more made the poles cross into the right half-plane (Q of -575). A dummy whose drain is left as a node of its own, so that its two sides are different nets, and five Cq units are therefore the next step, together with moving the loop onto the extracted core.
+
+## Drawn core in the whole top level
+
+- **No code reaches 40 MHz at the slow corner (out of reach).** The testbench `chip` of `signoff/core.toml` (`benches/core_chip.sp`) runs the extracted core inside the whole top level, with the chip's own constant-gm bias fed from the host iref generator, the quantizer, the DACs in their balanced state, the clock held low and the top level's estimated wires, at -40, 27 and 85 C at each corner. Its row `chip_centre` holds within 0.8% at tt and ff_hot, but at slow transistors (1.71 V) code 0 reads -3.6% at -40 C, -5.7% at 27 C and -8.6% at 85 C, because the highest centre of the bank is 38.6, 37.7 and 36.5 MHz there. The core testbench of the same configuration, with 20 uA from two host generators and light loads, had hidden it.
+- **Cause.** The resonator's R (res_high_po) and C (MIM) move together with the process corner, and the poly's temperature coefficient adds about 5% between -40 and 85 C. A run of one R1 unit and one fixed capacitor at the corners gave an RC product from 0.78 (ss, 85 C) to 1.32 (ff, -40 C) of its typical value, a spread of 1.68:1. A 5-bit binary bank whose every step is at most 2% spans at most 1 + 31 x 2%, and the drawn core spans 1.59 to 1.68 from code 31 to code 0. The constant-gm cell sets the op-amp's gain-bandwidth to 1/(R Cc) with the same resistor and capacitor kinds, so the op-amp's pull on the centre is almost the same fraction at every corner and narrows nothing. Runs on copies of the extracted netlist with the op-amp's bias forced to fixed currents, kept outside the repository, showed that a bias that rises as T to T^1.5 and does not follow the poly resistance would leave a window of 3 to 6%. Such a bias is no longer a constant-gm cell.
+- **Attempts.** Each ran the full 32-code search on copies of the extracted netlist (before the dummies were tied, with their floating nets tied to vss through 1 GOhm) at tt, ss at 1.71 V and ff at 1.89 V, each at -40 and 85 C:
+
+| Attempt | ss, -40 C | ss, 85 C | ff, -40 C | Largest step |
+|---|---|---|---|---|
+| None (as built) | -3.27% (code 0) | -8.37% (code 0) | +0.56% (code 28) | 2.07% |
+| 1. Fixed C1 and C2 at 0.88 of their area | +0.94% (code 2) | -0.39% (code 0) | +1.65% (code 31) | 2.21% |
+| 1. Fixed C1 and C2 at 0.92 of their area | +0.09% (code 1) | -3.20% (code 0) | -0.12% (code 31) | 2.16% |
+| 2. Op-amp biased with 20 uA from the host iref | +0.66% (code 0) | -9.41% (code 0) | -0.02% (code 29) | 2.13% |
+| 3. Constant-gm cell deeper in strong inversion (MA and MB at a quarter of their W/L, RB twice as long) | -5.34% (code 0) | -7.89% (code 0) | +0.54% (code 27) | 2.04% |
+| 3 with the fixed C at 0.88 | +0.62% (code 1) | +0.17% (code 0) | +0.37% (code 31) | 2.17% |
+
+  Smaller fixed capacitors move the range up and widen it, but the step at code 0 then passes the 2% of `tuning_step`, and the schematic core, whose range lies about 10% above the drawn one, would lose its code at ff_hot. The host's iref falls with temperature, so it pulls the hot corners further down. The deeper strong inversion makes the cell's current rise faster with temperature, which lifts the hot corners but lowers the cold ones. Only the third attempt with the smaller capacitors holds the centre, and it breaks `tuning_step` and the schematic's centre. The row stays open in `signoff/pending` with the figure of the design as built.
+- **Operating point at -40 C.** At -40 C the top level's operating point failed Newton iteration at tt and ff, and ngspice fell back to gmin stepping, which dropped the register's nodesets and left the latches between the rails. The nodes of the quantizer, the clocking and the output pins need a start of their own at the cold end. `make chip-state` writes them from the operating point at tt, 27 C, into `benches/chip_state.inc`, and the testbench converges by Newton iteration at every corner and temperature.
+
