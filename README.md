@@ -31,11 +31,11 @@ The loop is second order with the noise transfer function 1 + z^-2. One fully di
 | t0 to t4 | digital in, static | Binary centre-tuning code (t4 is the MSB) |
 | d0 to d3 | digital out | Thermometer output (d0 has the lowest threshold), changes after the falling clock edge |
 
-Choose the code on each part at its own supply and temperature, as the one that puts the resonator's peak (the output's noise notch) nearest 40 MHz, and choose it again when the temperature changes, because one code does not hold the centre within 1% from -40 to 85 C. Neighbouring codes lie 1.5 to 2.1% apart. In the drawn-core testbench of the whole chip at typical, a code held from 27 C moves the centre by about +2.4% at -40 C and -3.0% at 85 C, and the supply moves it by 0.6% from 1.71 to 1.89 V. The codes in the tables below are those of the simulated corners, and a part needs its own.
+Choose the code on each part at its own supply and temperature, as the one that puts the resonator's peak (the output's noise notch) nearest 40 MHz, and choose it again when the temperature changes, because one code does not hold the centre within 1% from -40 to 85 C. Neighbouring codes lie 1.5 to 2.1% apart. In the drawn-core testbench of the whole chip at typical (the CI run named under Results), a code held from 27 C moves the centre by about +2.4% at -40 C and -3.0% at 85 C. A run of the same testbench at 1.71 and 1.89 V, outside CI, moved it by 0.6% across the supply. The codes in the tables below are those of the simulated corners, and a part needs its own.
 
 ## Results
 
-Every figure below comes from the schematic, with the estimated wire loads of each parent, and was made by `.ci/run` (`make check`) on a clean clone on 2026-12-20, the last of three such runs of this design that day, which gave the same figures because every seed is fixed. Only the run times below differ between them. ngspice has no noise in transient, so the SNDR covers quantization and distortion only, and the noise figure is a `.noise` estimate with the clock held. The drawn core is not yet in these testbenches. With it in the whole chip, the SNDR sits at the 40 dB limit at typical and fails at ss_cold and at slow transistors, 85 C, and the CMFB phase margin fails at ff_hot, as the status column says.
+Every figure below comes from the schematic, with the estimated wire loads of each parent, and was made by `.ci/run` (`make check`) on a clean clone on 2026-12-21. Earlier runs of the same circuits gave the same figures, because every seed is fixed, and only the run times below differ between them. ngspice has no noise in transient, so the SNDR covers quantization and distortion only, and the noise figure is a `.noise` estimate with the clock held. The drawn core is not yet in these testbenches. With it in the whole chip, the SNDR sits at the 40 dB limit at typical and fails at ss_cold and at slow transistors, 85 C, and the CMFB phase margin fails at ff_hot, as the status column says.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -82,14 +82,14 @@ The open rows and their reasons are listed in `signoff/pending`, and `doc/failur
 
 ### Run time
 
-Each modulator run of 560 periods at one corner took 619 to 702 s of elapsed time (10.3 to 11.7 minutes) in that CI run, with seven of them and the other testbenches sharing eight cores, and held at most 461 MB. ngspice's own `rusage` at the end of the modulator testbench prints both figures into its log.
+Each modulator run of 560 periods at one corner took 630 to 676 s of elapsed time (10.5 to 11.3 minutes) in that CI run, with seven of them and the other testbenches sharing eight cores, and held at most 461 MB. ngspice's own `rusage` at the end of the modulator testbench prints both figures into its log.
 
 | Run | tt | ss_cold | ff_hot | Mismatch samples at tt |
 |---|---|---|---|---|
-| Modulator, elapsed | 619 s | 702 s | 653 s | 648 to 683 s |
+| Modulator, elapsed | 662 s | 676 s | 654 s | 630 to 665 s |
 | Modulator, largest memory | 460 MB | 461 MB | 460 MB | 460 MB |
 
-In that run the testbenches of `signoff/chaband.toml` took 760 s and its planted fault 79 s on eight cores, and `signoff/core.toml` took under a minute. The whole of `.ci/run` took 15 minutes of elapsed time and 102 CPU-minutes (user and system time of all its processes), so a two-core machine needs about 55 minutes, inside CI's limit. Run alone by `make sim` on a fresh clone, the modulator at tt took 10.0 minutes and 9.8 CPU-minutes, with the same 48.8 dB. One modulator run meets the 12-minute target, but not yet the goal of 8 minutes.
+In that run the testbenches of `signoff/chaband.toml` took 739 s and its planted fault 52 s on eight cores, and the testbenches of `signoff/core.toml` took 217 s. The whole of `.ci/run` took 17 minutes of elapsed time and 111 CPU-minutes (user and system time of all its processes), so a two-core machine needs about 60 minutes, inside CI's limit. Run alone by `make sim` on a fresh clone, the modulator at tt took 10.0 minutes and 9.8 CPU-minutes, with the same 48.8 dB. One modulator run meets the 12-minute target, but not yet the goal of 8 minutes.
 
 ## Resonator core layout
 
