@@ -82,18 +82,18 @@ The open rows and their reasons are listed in `signoff/pending`, and `doc/failur
 
 ### Run time
 
-Each modulator run of 560 periods at one corner took 630 to 676 s of elapsed time (10.5 to 11.3 minutes) in that CI run, with seven of them and the other testbenches sharing eight cores, and held at most 461 MB. ngspice's own `rusage` at the end of the modulator testbench prints both figures into its log.
+Each modulator run of 560 periods at one corner took 683 to 728 s of elapsed time (11.4 to 12.1 minutes) in the clean-clone CI run of commit 70b813f, with seven of them and the other testbenches sharing eight cores, and held at most 461 MB. ngspice's own `rusage` at the end of the modulator testbench prints both figures into its log.
 
 | Run | tt | ss_cold | ff_hot | Mismatch samples at tt |
 |---|---|---|---|---|
-| Modulator, elapsed | 662 s | 676 s | 654 s | 630 to 665 s |
+| Modulator, elapsed | 699 s | 709 s | 683 s | 705 to 728 s |
 | Modulator, largest memory | 460 MB | 461 MB | 460 MB | 460 MB |
 
-In that run the testbenches of `signoff/chaband.toml` took 739 s and its planted fault 52 s on eight cores, and the testbenches of `signoff/core.toml` took 217 s. The whole of `.ci/run` took 17 minutes of elapsed time and 111 CPU-minutes (user and system time of all its processes), so a two-core machine needs about 60 minutes, inside CI's limit. Run alone by `make sim` on a fresh clone, the modulator at tt took 10.0 minutes and 9.8 CPU-minutes, with the same 48.8 dB. One modulator run meets the 12-minute target, but not yet the goal of 8 minutes.
+In that run the testbenches of `signoff/chaband.toml` took 805 s and its planted fault 92 s on eight cores, and the testbenches of `signoff/core.toml` took 180 s. The whole of `.ci/run` took 18.4 minutes of elapsed time and 119 CPU-minutes (user and system time of all its processes), so a two-core machine needs about 60 minutes, inside CI's limit. Run alone by `make sim` on a fresh clone of the same commit with an empty HOME, the modulator at tt took 9.0 minutes and 8.4 CPU-minutes, with the same 48.8 dB and at most 466 MB. One modulator run meets the 12-minute target, but not yet the goal of 8 minutes.
 
 ## Resonator core layout
 
-The core is drawn by `layout/core.tcl` in Magic with the PDK's device generators, and `make layout` writes it to `build/layout/core.mag` with its GDS. The op-amp fills three rows at the bottom: the nfet sinks and output stage, the input pair with its cascode and the CMFB pair, and the pfet loads with the output pfets. The decoder of the banks sits at the left end of the first and third rows. The input pair is one 18-finger device, interdigitated ABBAABBA in finger pairs, with a shorted dummy finger at each end. Above the op-amp come the row of resistors, the fixed capacitors over the CMFB sense resistors, and the two halves of the tuning bank, the vip side on the left and the vin side on the right. In each half the C2 bank sits next to the corridor and the C1 bank outside it, and the fixed C2 capacitors come first from the corridor, so that mp and mn stay short. The fixed C1 capacitors have short top contacts at their top edge. Each half keeps its switches in an isolated p-well on its virtual ground, under the capacitor units of each bit, with a shorted dummy column of units at each end of its array. The R1 and R2 units of each half stand in one row with a shorted dummy unit at each end. Every dummy is tied to the virtual ground of its half. The nets between the op-amp and the banks run as metal3 spines in a corridor on the axis, with a static net between any two of the resonator's nodes, except that mp runs beside vip and mn beside vin, whose coupling adds to C2. In the routing channels, vip does not take the track beside von, nor vin the one beside vop, because that coupling adds to C1. mp does not run beside von, nor mn beside vop, because that coupling damps the resonator. `doc/core_layout.png` shows the result, drawn by `doc/layout_png.py`.
+The core is drawn by `layout/core.tcl` in Magic with the PDK's device generators, and `make layout` writes it to `build/layout/core.mag` with its GDS. The op-amp fills three rows at the bottom: the nfet sinks and output stage, the input pair with its cascode and the CMFB pair, and the pfet loads with the output pfets. The decoder of the banks sits at the left end of the first and third rows. The input pair is one 18-finger device, interdigitated ABBAABBA in finger pairs, with a shorted dummy finger at each end. Above the op-amp come the row of resistors, the fixed capacitors over the CMFB sense resistors, and the two halves of the tuning bank, the vip side on the left and the vin side on the right. In each half the C2 bank sits next to the corridor and the C1 bank outside it, and the fixed C2 capacitors come first from the corridor, so that mp and mn stay short. The fixed C1 capacitors have short top contacts at their top edge. Each half keeps its switches in an isolated p-well on its virtual ground, under the capacitor units of each bit, with a shorted dummy column of units at each end of its array. The R1 and R2 units of each half stand in one row with a shorted dummy unit at each end. Every dummy capacitor column and dummy resistor is tied to the virtual ground of its half. The nets between the op-amp and the banks run as metal3 spines in a corridor on the axis, with a static net between any two of the resonator's nodes, except that mp runs beside vip and mn beside vin, whose coupling adds to C2. In the routing channels, vip does not take the track beside von, nor vin the one beside vop, because that coupling adds to C1. mp does not run beside von, nor mn beside vop, because that coupling damps the resonator. `doc/core_layout.png` shows the result, drawn by `doc/layout_png.py`.
 
 `signoff/core.toml` signs the core off with DRC, LVS, extraction and two testbenches. The `resonator` testbench (`benches/core_resonator.sp`) tunes the extracted core alone, with its input resistors, 60 fF on each output, 40 fF on each virtual ground and 20 uA of bias from two host generators. The `chip` testbench (`benches/core_chip.sp`) tunes it inside the whole top level, biased by the chip's own constant-gm cell from the host's iref generator and loaded by the quantizer, the DACs and the top level's wires, at -40, 27 and 85 C at each corner. Its operating point starts from the chip state in `benches/chip_state.inc`, which `make chip-state` writes. The planted fault `layout/faults/missing_strap_via.patch` leaves out the via that joins the outer (C1) banks' top plates to their net, and LVS must fail on it.
 
