@@ -89,7 +89,7 @@ Each modulator run of 560 periods at one corner took 683 to 728 s of elapsed tim
 | Modulator, elapsed | 699 s | 709 s | 683 s | 705 to 728 s |
 | Modulator, largest memory | 460 MB | 461 MB | 460 MB | 460 MB |
 
-In that run the testbenches of `signoff/chaband.toml` took 805 s and its planted fault 92 s on eight cores, and the testbenches of `signoff/core.toml` took 180 s. The whole of `.ci/run` took 18.4 minutes of elapsed time and 119 CPU-minutes (user and system time of all its processes), so a two-core machine needs about 60 minutes, inside CI's limit. Run alone by `make sim` on a fresh clone of the same commit with an empty HOME, the modulator at tt took 9.0 minutes and 8.4 CPU-minutes, with the same 48.8 dB and at most 466 MB. One modulator run meets the 12-minute target, but not yet the goal of 8 minutes.
+In that run the testbenches of `signoff/chaband.toml` took 805 s and its planted fault 92 s on eight cores, and the testbenches of `signoff/core.toml` took 180 s. The whole of `.ci/run` took 18.4 minutes of elapsed time and 119 CPU-minutes (user and system time of all its processes), so a two-core machine needs about 60 minutes, inside CI's limit. Run alone by `make sim` on a fresh clone of the same commit with an empty HOME, the modulator at tt took 9.0 minutes and 8.4 CPU-minutes, with the same 48.8 dB and at most 466 MB. Run alone, one modulator run meets the 12-minute target, but not yet the goal of 8 minutes, and under the load of CI the slowest run took 12.1 minutes.
 
 ## Resonator core layout
 
