@@ -35,11 +35,11 @@ Choose the code on each part at its own supply and temperature, as the one that 
 
 ## Results
 
-Every figure below comes from the schematic, with the estimated wire loads of each parent, and was made by `.ci/run` (`make check`) on a clean clone on 2026-12-21. Earlier runs of the same circuits gave the same figures, because every seed is fixed, and only the run times below differ between them. ngspice has no noise in transient, so the SNDR covers quantization and distortion only, and the noise figure is a `.noise` estimate with the clock held. The drawn core is not yet in these testbenches. With it in the whole chip, the SNDR sits at the 40 dB limit at typical and fails at ss_cold and at slow transistors, 85 C, and the CMFB phase margin fails at ff_hot, as the status column says.
+Every figure below comes from the schematic, with the estimated wire loads of each parent, and was made by `.ci/run` (`make check`) on a clean clone on 2026-12-21. Earlier runs of the same circuits gave the same figures, because every seed is fixed, and only the run times below differ between them. ngspice has no noise in transient, so the SNDR covers quantization and distortion only, and the noise figure is a `.noise` estimate with the clock held. The drawn core is not yet in these testbenches. With it in the whole chip, no tuning code brings the resonator centre within 1% at slow transistors, the SNDR sits at the 40 dB limit at typical and fails at ss_cold and at slow transistors, 85 C, and the CMFB phase margin fails at ff_hot, as the status column says.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Resonator centre error after tuning | within 1% | +0.42% (code 15) | -0.31% (code 3) | +0.29% (code 30) | met |
+| Resonator centre error after tuning | within 1% | +0.42% (code 15) | -0.31% (code 3) | +0.29% (code 30) | met on the schematic; fails with the drawn core at slow transistors, see Resonator core layout |
 | Op-amp phase margin in the resonator | at least 55 deg | 92.7 | 93.7 | 90.4 | met |
 | CMFB phase margin | at least 50 deg | 73.1 | 85.2 | 59.1 | met on the schematic; fails with the drawn core at ff_hot |
 | Bias start-up, worst of 10 ns, 1 us, 100 us ramps | at most 2 us | 0.48 us | 0.56 us | 0.41 us | met |
