@@ -82,14 +82,14 @@ The open rows and their reasons are listed in `signoff/pending`, and `doc/failur
 
 ### Run time
 
-Each modulator run of 560 periods at one corner took 683 to 728 s of elapsed time (11.4 to 12.1 minutes) in the clean-clone CI run of commit 70b813f, with seven of them and the other testbenches sharing eight cores, and held at most 461 MB. ngspice's own `rusage` at the end of the modulator testbench prints both figures into its log.
+Each modulator run of 560 periods at one corner took 751 to 847 s of elapsed time (12.5 to 14.1 minutes) in the clean-clone CI run of commit bf83ea6, with seven of them and the other testbenches sharing eight cores, and held at most 461 MB. ngspice's own `rusage` at the end of the modulator testbench prints both figures into its log.
 
 | Run | tt | ss_cold | ff_hot | Mismatch samples at tt |
 |---|---|---|---|---|
-| Modulator, elapsed | 699 s | 709 s | 683 s | 705 to 728 s |
+| Modulator, elapsed | 751 s | 847 s | 788 s | 763 to 788 s |
 | Modulator, largest memory | 460 MB | 461 MB | 460 MB | 460 MB |
 
-In that run the testbenches of `signoff/chaband.toml` took 805 s and its planted fault 92 s on eight cores, and the testbenches of `signoff/core.toml` took 180 s. The whole of `.ci/run` took 18.4 minutes of elapsed time and 119 CPU-minutes (user and system time of all its processes), so a two-core machine needs about 60 minutes, inside CI's limit. Run alone by `make sim` on a fresh clone of the same commit with an empty HOME, the modulator at tt took 9.0 minutes and 8.4 CPU-minutes, with the same 48.8 dB and at most 466 MB. Run alone, one modulator run meets the 12-minute target, but not yet the goal of 8 minutes, and under the load of CI the slowest run took 12.1 minutes.
+In that run the testbenches of `signoff/chaband.toml` took 880 s and its planted fault 75 s on eight cores, and the testbenches of `signoff/core.toml` took 204 s. The whole of `.ci/run` took 19.9 minutes of elapsed time and 131 CPU-minutes (user and system time of all its processes), so a two-core machine needs about 66 minutes, inside CI's limit. Run alone by `make sim` on a fresh clone of the same commit with an empty HOME, the modulator at tt took 696 s (11.6 minutes) of ngspice elapsed time and `make sim` 12.0 minutes and 11.7 CPU-minutes with its set-up, with the same 48.8 dB and at most 460 MB. The same command on a fresh clone of 70b813f, whose circuits are the same, took 9.0 minutes in an earlier run on the same kind of machine. Run alone, one modulator run meets the 12-minute target, but not the goal of 8 minutes, and under the load of CI the slowest run took 14.1 minutes, over the target.
 
 ## Resonator core layout
 
