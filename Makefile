@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tools packages netlists layout sim decisions decisions-record chip-state check test signoff crossed clean
+.PHONY: all tools packages netlists layout sim decisions decisions-record chip-state check test signoff crossed drawn clean
 
 all: netlists
 
@@ -84,3 +84,7 @@ clean:
 # Shortest bench of each block at the crossed corners, outside CI
 crossed: packages netlists
 	@scripts/crossed.sh
+
+# Stability and modulator benches with the drawn core, outside CI
+drawn: packages netlists layout
+	@scripts/drawn.sh

@@ -191,7 +191,7 @@ The first whole-chip cut was reviewed by reading its netlists, testbenches and r
      - The bank stays segmented, with unit-size MSB cells and 0.99-unit bit-3 cells.
      - Row ``tuning_step`` at every corner.
    * - 27
-     - In the chip, the drawn core finds no code at slow transistors, because R and C spread 1.68:1 against a 1.6:1 bank.
+     - In the chip, the drawn core finds no code at slow transistors, because R and C spread 1.68:1 and the op-amp's pull grows there.
      - serious
-     - None found with a constant-gm bias and 2% steps. Open.
-     - Row ``chip_centre``, -40 to 85 C.
+     - Open. A gain-bandwidth and fixed-capacitor repair met the centre but cost SNDR.
+     - Row ``chip_centre``, -40 to 85 C; ``make drawn``.

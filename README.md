@@ -35,17 +35,17 @@ Choose the code on each part at its own supply and temperature, as the one that 
 
 ## Results
 
-Every figure below comes from the schematic, with the estimated wire loads of each parent, and was made by `.ci/run` (`make check`) on a clean clone on 2026-12-21. Earlier runs of the same circuits gave the same figures, because every seed is fixed, and only the run times below differ between them. ngspice has no noise in transient, so the SNDR covers quantization and distortion only, and the noise figure is a `.noise` estimate with the clock held. The drawn core is not yet in these testbenches. With it in the whole chip, no tuning code brings the resonator centre within 1% at slow transistors, the SNDR sits at the 40 dB limit at typical and fails at ss_cold and at slow transistors, 85 C, and the CMFB phase margin fails at ff_hot, as the status column says.
+Every figure below comes from the schematic, with the estimated wire loads of each parent, and was made by `.ci/run` (`make check`) on a clean clone on 2026-12-21. Earlier runs of the same circuits gave the same figures, because every seed is fixed, and only the run times below differ between them. ngspice has no noise in transient, so the SNDR covers quantization and distortion only, and the noise figure is a `.noise` estimate with the clock held. The drawn core is not yet in these testbenches. With it in the whole chip, no tuning code brings the resonator centre within 1% at slow transistors, the SNDR fails at slow transistors, 85 C, and the CMFB phase margin fails at tt and ff_hot, as the status column says and the section Resonator core layout gives in figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Resonator centre error after tuning | within 1% | +0.42% (code 15) | -0.31% (code 3) | +0.29% (code 30) | met on the schematic; fails with the drawn core at slow transistors, see Resonator core layout |
 | Op-amp phase margin in the resonator | at least 55 deg | 92.7 | 93.7 | 90.4 | met |
-| CMFB phase margin | at least 50 deg | 73.1 | 85.2 | 59.1 | met on the schematic; fails with the drawn core at ff_hot |
+| CMFB phase margin | at least 50 deg | 73.1 | 85.2 | 59.1 | met on the schematic; fails with the drawn core at tt and ff_hot |
 | Bias start-up, worst of 10 ns, 1 us, 100 us ramps | at most 2 us | 0.48 us | 0.56 us | 0.41 us | met |
 | Input-referred noise, 39 to 41 MHz | at most 45 nV/rtHz | 39.6 | 35.4 | 41.4 | met |
-| Transistor SNDR, -6 dBFS, 512 points | at least 40 dB at tt | 48.8 dB | | | met on the schematic; at the 40 dB limit with the drawn core |
-| Transistor SNDR at every corner | at least 36 dB | 48.8 dB | 40.8 dB | 48.5 dB | met on the schematic; fails with the drawn core at ss_cold and at slow transistors, 85 C |
+| Transistor SNDR, -6 dBFS, 512 points | at least 40 dB at tt | 48.8 dB | | | met on the schematic |
+| Transistor SNDR at every corner | at least 36 dB | 48.8 dB | 40.8 dB | 48.5 dB | met on the schematic; fails with the drawn core at slow transistors, 85 C |
 | Transistor SNDR, four mismatch samples at tt | at least 36 dB | 40.3 to 50.7 dB | | | met |
 | Supply power while converting | at most 15 mW at tt | 5.66 mW | 3.98 mW | 8.05 mW | met |
 | Model SNDR, agreement, output logic | | | | | not built |
@@ -108,10 +108,10 @@ In the whole chip, the `chip` testbench gives these centre errors after tuning, 
 | Corner | -40 C | 27 C | 85 C | Status |
 |---|---|---|---|---|
 | tt, 1.8 V | -0.02% (code 11) | +0.61% (code 9) | -0.79% (code 8) | met |
-| ss, 1.71 V, R and C high | -3.57% (code 0) | -5.73% (code 0) | -8.65% (code 0) | fails, out of reach |
+| ss, 1.71 V, R and C high | -3.57% (code 0) | -5.73% (code 0) | -8.65% (code 0) | fails |
 | ff, 1.89 V, R and C low | +0.33% (code 28) | +0.56% (code 26) | -0.71% (code 25) | met |
 
-At slow transistors code 0, the highest centre of the bank, stays below 40 MHz. The kit's R and C spread 1.68:1 over the corners and -40 to 85 C, which is more than 31 steps of at most 2% can span, and the constant-gm bias makes the op-amp's pull on the centre follow the RC product. Three attempts to mend it are recorded in the section "Drawn core in the whole top level" of the design failures, and the row stays open.
+At slow transistors code 0, the highest centre of the bank, stays below 40 MHz. The kit's R and C spread 1.68:1 over the corners and -40 to 85 C, and the op-amp's finite gain-bandwidth pulls the centre down most at slow transistors, hot. Four attempts to mend it are recorded in the section "Drawn core in the whole top level" of the design failures, and the row stays open.
 
 These figures come from the extracted layout, in the CI run named above. The core covers 230 by 188 um (43,300 um2). Magic extracts 3.40 pF of wiring capacitance in all, and these loads on the resonator's nodes, against the estimates that the schematic carries:
 
@@ -122,6 +122,13 @@ These figures come from the extracted layout, in the CI run named above. The cor
 | mp, mn | 138, 137 fF | 28 fF |
 
 About half of the output load is the metal of the output devices themselves (W = 560 um and 180 um), and the switch wells add 44 fF to each virtual ground. The parasitics move the bank's range down by about 10% against the core's schematic, so ss_cold is tuned at code 1 with one code left above it, and its step of 2.1% there means that the nearest code can sit up to 1.04% off. Note that Magic gives a transistor whose drain and source are one net the whole diffusion area of that net. The bank's dummies on von and vop carry the output stage's drain area that way, which puts about 30 um2 of junction between each output and its virtual ground in the extracted netlist. This, and not the wiring, holds the extracted Q far below the schematic's 44 (see the section "Drawn core" of the design failures).
+
+`make drawn` runs the stability and modulator testbenches of `signoff/chaband.toml` with the drawn core in the whole chip, outside CI, at tt, ss_cold, ss at 1.71 V and 85 C (ss_hot of `benches/drawn.toml`) and ff_hot. Its decks are written from the schematic core's into `build/drawn/`, with the extracted core's flat node names. Its run on this design gave:
+
+| Figure, drawn core in the whole chip | tt | ss_cold | ss, 1.71 V, 85 C | ff_hot |
+|---|---|---|---|---|
+| Op-amp phase margin in the resonator | 90.9 deg | 93.1 deg | 92.6 deg | 88.5 deg |
+| CMFB phase margin | 49.1 deg | 62.1 deg | 53.3 deg | 33.8 deg |
 
 ## Tools
 
@@ -143,6 +150,7 @@ The other targets are for design work:
 | `make decisions` | Runs 40 periods of the modulator at tt and compares its decisions with the tight-tolerance record in `benches/decisions_tight.txt` |
 | `make decisions-record` | Makes that record again after a change to the circuit |
 | `make crossed` | Runs the shortest testbench of each block at the crossed corners of `benches/crossed.toml`, outside CI |
+| `make drawn` | Runs the stability and modulator testbenches with the drawn core in the whole chip at four corners, outside CI, and prints their figures |
 | `make chip-state` | Writes the chip-state nodesets of the drawn-core testbench (`benches/chip_state.inc`) again after a change to the blocks around the core |
 
 `.ci/run` installs what it uses and calls `make check`. The xschem leaf cells were first written by a script that is not part of the repository, and have been edited as schematics since.
@@ -154,7 +162,7 @@ The other targets are for design work:
 | `xschem/` | Leaf cells: opamp, cap_bank, comparator, dac_cell, clocking, bias |
 | `spice/` | Hand-written levels above them: core, resonator, quantizer, dac, chaband, each with its estimated wire loads |
 | `benches/` | ngspice testbenches, the host's iref generator and the tuning search |
-| `scripts/` | The tool check, the runners of `make sim` and `make crossed`, and the chip-state generator |
+| `scripts/` | The tool check, the runners of `make sim`, `make crossed` and `make drawn`, and the chip-state generator |
 | `chaband/` | Python: spectrum, coefficient solve, loop, tuning pick, ngspice reader, modulator post-processing |
 | `tests/` | pytest tests of the Python code, with their inputs in `tests/cases/` |
 | `layout/` | Magic Tcl scripts that draw the resonator core, and its planted layout fault |
