@@ -35,7 +35,7 @@ Choose the code on each part at its own supply and temperature, as the one that 
 
 ## Results
 
-Every figure below comes from the schematic, with the estimated wire loads of each parent, and was made by `.ci/run` (`make check`) on a clean clone on 2026-12-21. Earlier runs of the same circuits gave the same figures, because every seed is fixed, and only the run times below differ between them. ngspice has no noise in transient, so the SNDR covers quantization and distortion only, and the noise figure is a `.noise` estimate with the clock held. The drawn core is not yet in these testbenches. With it in the whole chip, no tuning code brings the resonator centre within 1% at slow transistors, the SNDR fails at slow transistors, 85 C, and the CMFB phase margin fails at tt and ff_hot, as the status column says and the section Resonator core layout gives in figures.
+Every figure below comes from the schematic, with the estimated wire loads of each parent, and was made by `.ci/run` (`make check`) on a clean clone on 2026-12-21. Earlier runs of the same circuits gave the same figures, because every seed is fixed, and only the run times below differ between them. ngspice has no noise in transient, so the SNDR covers quantization and distortion only, and the noise figure is a `.noise` estimate with the clock held. The drawn core is not yet in these testbenches. With it in the whole chip, no tuning code brings the resonator centre within 1% at slow transistors, the SNDR fails at tt, at ss_cold and at slow transistors, 85 C, and the CMFB phase margin fails at tt and ff_hot, as the status column says and the section Resonator core layout gives in figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -44,8 +44,8 @@ Every figure below comes from the schematic, with the estimated wire loads of ea
 | CMFB phase margin | at least 50 deg | 73.1 | 85.2 | 59.1 | met on the schematic; fails with the drawn core at tt and ff_hot |
 | Bias start-up, worst of 10 ns, 1 us, 100 us ramps | at most 2 us | 0.48 us | 0.56 us | 0.41 us | met |
 | Input-referred noise, 39 to 41 MHz | at most 45 nV/rtHz | 39.6 | 35.4 | 41.4 | met |
-| Transistor SNDR, -6 dBFS, 512 points | at least 40 dB at tt | 48.8 dB | | | met on the schematic |
-| Transistor SNDR at every corner | at least 36 dB | 48.8 dB | 40.8 dB | 48.5 dB | met on the schematic; fails with the drawn core at slow transistors, 85 C |
+| Transistor SNDR, -6 dBFS, 512 points | at least 40 dB at tt | 48.8 dB | | | met on the schematic; fails with the drawn core |
+| Transistor SNDR at every corner | at least 36 dB | 48.8 dB | 40.8 dB | 48.5 dB | met on the schematic; fails with the drawn core at ss_cold and at slow transistors, 85 C |
 | Transistor SNDR, four mismatch samples at tt | at least 36 dB | 40.3 to 50.7 dB | | | met |
 | Supply power while converting | at most 15 mW at tt | 5.66 mW | 3.98 mW | 8.05 mW | met |
 | Model SNDR, agreement, output logic | | | | | not built |
@@ -82,14 +82,15 @@ The open rows and their reasons are listed in `signoff/pending`, and `doc/failur
 
 ### Run time
 
-Each modulator run of 560 periods at one corner took 751 to 847 s of elapsed time (12.5 to 14.1 minutes) in the clean-clone CI run of commit bf83ea6, with seven of them and the other testbenches sharing eight cores, and held at most 461 MB. ngspice's own `rusage` at the end of the modulator testbench prints both figures into its log.
+Each modulator run of 560 periods at one corner took 751 to 847 s of elapsed time (12.5 to 14.1 minutes) and held at most 461 MB in the clean-clone CI run of commit bf83ea6, with seven of them and the other testbenches sharing eight cores. ngspice's own `rusage` at the end of the modulator testbench prints both figures into its log. The circuits have not changed since. In the clean-clone CI run of commit 49a0b99 the same eight cores also carried four drawn-core modulator runs of `make drawn` and then `make sim`, and the modulator runs took longer:
 
 | Run | tt | ss_cold | ff_hot | Mismatch samples at tt |
 |---|---|---|---|---|
-| Modulator, elapsed | 751 s | 847 s | 788 s | 763 to 788 s |
+| Modulator, elapsed, bf83ea6 | 751 s | 847 s | 788 s | 763 to 788 s |
+| Modulator, elapsed, 49a0b99 under the extra load | 1,963 s | 1,982 s | 1,921 s | 1,865 to 1,960 s |
 | Modulator, largest memory | 460 MB | 461 MB | 460 MB | 460 MB |
 
-In that run the testbenches of `signoff/chaband.toml` took 880 s and its planted fault 75 s on eight cores, and the testbenches of `signoff/core.toml` took 204 s. The whole of `.ci/run` took 19.9 minutes of elapsed time and 131 CPU-minutes (user and system time of all its processes), so a two-core machine needs about 66 minutes, inside CI's limit. Run alone by `make sim` on a fresh clone of the same commit with an empty HOME, the modulator at tt took 696 s (11.6 minutes) of ngspice elapsed time and `make sim` 12.0 minutes and 11.7 CPU-minutes with its set-up, with the same 48.8 dB and at most 460 MB. The same command on a fresh clone of 70b813f, whose circuits are the same, took 9.0 minutes in an earlier run on the same kind of machine. Run alone, one modulator run meets the 12-minute target, but not the goal of 8 minutes, and under the load of CI the slowest run took 14.1 minutes, over the target.
+In the run of bf83ea6 the testbenches of `signoff/chaband.toml` took 880 s and its planted fault 75 s, the testbenches of `signoff/core.toml` took 204 s, and the whole of `.ci/run` took 19.9 minutes of elapsed time and 131 CPU-minutes (user and system time of all its processes), so a two-core machine needs about 66 minutes, inside CI's limit. Under the extra load of the run of 49a0b99, `.ci/run` took 47.6 minutes and 222 CPU-minutes. `make sim` on a fresh clone of 49a0b99 with an empty HOME, which overlapped the last 15 minutes of that CI run, gave the same 48.8 dB and took 18.1 minutes and 16.2 CPU-minutes with its set-up, and at most 465 MB. Run alone, one modulator run meets the 12-minute target but not the goal of 8 minutes, and under load every run missed the target, while staying inside the testbench's 40-minute time-out.
 
 ## Resonator core layout
 
@@ -123,10 +124,11 @@ These figures come from the extracted layout, in the CI run named above. The cor
 
 About half of the output load is the metal of the output devices themselves (W = 560 um and 180 um), and the switch wells add 44 fF to each virtual ground. The parasitics move the bank's range down by about 10% against the core's schematic, so ss_cold is tuned at code 1 with one code left above it, and its step of 2.1% there means that the nearest code can sit up to 1.04% off. Note that Magic gives a transistor whose drain and source are one net the whole diffusion area of that net. The bank's dummies on von and vop carry the output stage's drain area that way, which puts about 30 um2 of junction between each output and its virtual ground in the extracted netlist. This, and not the wiring, holds the extracted Q far below the schematic's 44 (see the section "Drawn core" of the design failures).
 
-`make drawn` runs the stability and modulator testbenches of `signoff/chaband.toml` with the drawn core in the whole chip, outside CI, at tt, ss_cold, ss at 1.71 V and 85 C (ss_hot of `benches/drawn.toml`) and ff_hot. Its decks are written from the schematic core's into `build/drawn/`, with the extracted core's flat node names. Its run on this design gave:
+`make drawn` runs the stability and modulator testbenches of `signoff/chaband.toml` with the drawn core in the whole chip, outside CI, at tt, ss_cold, ss at 1.71 V and 85 C (ss_hot of `benches/drawn.toml`) and ff_hot. Its decks are written from the schematic core's into `build/drawn/`, with the extracted core's flat node names. Its run on the circuits of this commit, made beside the CI run named under Results, gave:
 
 | Figure, drawn core in the whole chip | tt | ss_cold | ss, 1.71 V, 85 C | ff_hot |
 |---|---|---|---|---|
+| Transistor SNDR, -6 dBFS, 512 points | 38.7 dB | 35.7 dB | 33.7 dB | 39.4 dB |
 | Op-amp phase margin in the resonator | 90.9 deg | 93.1 deg | 92.6 deg | 88.5 deg |
 | CMFB phase margin | 49.1 deg | 62.1 deg | 53.3 deg | 33.8 deg |
 

@@ -134,6 +134,6 @@ Code 0 resonates at 38.5 MHz at ff_hot_rc_high and at 71.4 MHz at ss_cold_rc_low
 
 - **No code reaches 40 MHz at the slow corner (open).** The testbench `chip` of `signoff/core.toml` (`benches/core_chip.sp`) runs the extracted core inside the whole top level, with the chip's own constant-gm bias fed from the host iref generator, the quantizer, the DACs in their balanced state, the clock held low and the top level's estimated wires, at -40, 27 and 85 C at each corner. Its row `chip_centre` holds within 0.8% at tt and ff_hot, but at slow transistors (1.71 V) code 0 reads -3.6% at -40 C, -5.7% at 27 C and -8.6% at 85 C, because the highest centre of the bank is 38.6, 37.7 and 36.5 MHz there. The core testbench of the same configuration, with 20 uA from two host generators and light loads, had hidden it.
 - **Cause.** The resonator's R (res_high_po) and C (MIM) move together with the process corner, and the poly's temperature coefficient adds about 5% between -40 and 85 C. A run of one R1 unit and one fixed capacitor at the corners gave 1/(RC) from 0.78 (ss, 85 C) to 1.32 (ff, -40 C) of its typical value, a spread of 1.68:1, because R and C are both high at ss. The drawn core's bank spans 1.59 to 1.68 from code 31 to code 0. The op-amp's finite gain-bandwidth pulls the centre down, and most at slow transistors, hot. With the Miller capacitors at half their size and nothing else changed, code 0 at ss, 1.71 V, 85 C rose from -8.65% to -1.47% and code 31 at ff, 1.89 V, -40 C from -3.70% to +0.38%, so more gain-bandwidth narrows the spread that the bank must span. The first analysis held that the constant-gm cell makes the pull track the RC product and narrow nothing, and it judged the bank against the 2% of `tuning_step`. Both were wrong: the pull differs from corner to corner, and `tuning_step` is a row of the project's own, while the specification asks only for a code within 1% at every corner.
-- **Attempts.** Three attempts ran the full code search on copies of the extracted netlist at tt, ss and ff, each at -40 and 85 C, and each has its record under `doc/attempts`. Smaller fixed C1 and C2 move the range up and widen it, but no size holds both ss at 85 C and ff at -40 C, and the step at code 0 passes 2%. The host's iref for the op-amp falls with temperature and takes ss at 85 C to -9.4%. A constant-gm cell deeper in strong inversion lifts the hot corners and lowers the cold ones, and only with the smaller fixed capacitors does it hold every corner, with steps up to 2.17% and the schematic core out of range at ff_hot. These three ran the centre alone. The fourth attempt ran each trial in the stability testbench too, and its candidate (17-cell Miller capacitors with Cq scaled, the bias of attempt 3, fixed capacitors at 0.92 of their area, a one-sixth CMFB sense divider, and schematic estimates taken from the extraction) met the centre at every corner and kept the op-amp's crossing above the resonance, but the modulator with the drawn core gave 38.5 dB at tt and 33.2 dB at ss_cold, and the schematic with those estimates 39.6 dB at tt. It was not adopted. The row stays open in `signoff/pending` with the figure of the design as built.
+- **Attempts.** Three attempts ran the full code search on copies of the extracted netlist at tt, ss and ff, each at -40 and 85 C, and each has its record under `doc/attempts`. Smaller fixed C1 and C2 move the range up and widen it, but no size holds both ss at 85 C and ff at -40 C, and the step at code 0 passes 2%. The host's iref for the op-amp falls with temperature and takes ss at 85 C to -9.4%. A constant-gm cell deeper in strong inversion lifts the hot corners and lowers the cold ones, and only with the smaller fixed capacitors does it hold every corner, with steps up to 2.17% and the schematic core out of range at ff_hot. These three ran the centre alone. The fourth attempt ran each trial in the stability testbench too, and its candidate (17-cell Miller capacitors with Cq scaled, the bias of attempt 3, fixed capacitors at 0.92 of their area, a one-sixth CMFB sense divider, and schematic estimates taken from the extraction) met the centre at every corner and kept the op-amp's crossing above the resonance, but the modulator with the drawn core gave 38.5 dB at tt and 33.2 dB at ss_cold (38.7 and 35.7 dB as built), and the schematic with those estimates 39.6 dB at tt. It was not adopted. The row stays open in `signoff/pending` with the figure of the design as built.
 - **Operating point at -40 C.** At -40 C the top level's operating point failed Newton iteration at tt and ff, and ngspice fell back to gmin stepping, which dropped the register's nodesets and left the latches between the rails. The nodes of the quantizer, the clocking and the output pins need a start of their own at the cold end. `make chip-state` writes them from the operating point at tt, 27 C, into `benches/chip_state.inc`, and the testbench converges by Newton iteration at every corner and temperature.
 

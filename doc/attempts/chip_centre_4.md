@@ -36,4 +36,4 @@ The candidate then ran in full:
 - The schematic modulator testbench of `signoff/chaband.toml`, with the estimates from the extraction, gave 39.6 dB at tt, 36.2 dB at ss_cold and 41.4 dB at ff_hot. The schematic's Q at the chosen code fell to 19.7, 16.4 and 25.7, and the loop testbench's in-band NTF power to 5.4, 6.6 and 3.8 dB over 1 + z^-2, of which the coefficients add -0.3 to -0.4 dB. The schematic's centre, steps (1.94 to 1.96%), phase margins (76.8 to 87.2 and 55.7 to 82.6 degrees), noise (36.3 to 41.2 nV/rtHz) and op-amp power (4.07 mW) held their rows.
 
 ## Outcome
-The candidate meets the centre at every corner and lifts ss, 1.71 V, 85 C from 32 to 41 dB, but the drawn core loses its SNDR at tt and ss_cold, and the schematic with estimates that carry the extraction fails the 40 dB of `sndr_typical`. Not adopted. These runs do not isolate which of the changes costs the SNDR, and the linear loop testbench sees only the lower Q. ss_cold is the one corner where the candidate gives the op-amp less current than before and a lower crossing above the resonance (136 against 155 MHz). The next steps are a solve of the DAC coefficients against the resonator with the extraction's loads, and the candidate with the op-amp current set between the two runs above.
+The candidate meets the centre at every corner, and against `make drawn` on the design as built (38.7, 35.7, 33.7 and 39.4 dB) it lifts ss, 1.71 V, 85 C to 41.0 dB and ff_hot to 44.3 dB, holds tt at 38.5 dB, under 40 dB like the design as built, and lowers ss_cold to 33.2 dB. The schematic with estimates that carry the extraction fails the 40 dB of `sndr_typical`. Not adopted. These runs do not isolate which of the changes costs the SNDR, and the linear loop testbench sees only the lower Q. ss_cold is the one corner where the candidate gives the op-amp less current than before and a lower crossing above the resonance (136 against 155 MHz). The next steps are a solve of the DAC coefficients against the resonator with the extraction's loads, and the candidate with the op-amp current set between the two runs above.
