@@ -8,7 +8,7 @@
 - The schematic's `core_wires` took its loads from the extraction (100, 238 and 99 fF to ground on vip, vop and mp, 35 fF across C1 and 60 fF across C2 a side, with each coupling to a bank unit's switch node counted as coupling to the unit's other plate), so that the schematic core's range follows the drawn one.
 
 ## Runs
-Copies of the repository with each trial edit, drawn by `make layout` and extracted by signoff, ran code 0 and code 31 of the drawn-core testbench in the whole top level at tt, ss (1.71 V) and ff (1.89 V), each at -40 and 85 C, and the stability testbench of `make drawn` at tt, ss_cold, ss at 1.71 V and 85 C, and ff_hot. The centre at code 0 at ss, 1.71 V, 85 C (s) and at code 31 at ff, 1.89 V, -40 C (f) bound the tuning range, and a code exists at every corner when s is at least -1% and f at most +1%. The copies and their decks were kept outside the repository.
+Copies of the repository with each trial edit, drawn by `make layout` and extracted by signoff, ran code 0 and code 31 of the drawn-core testbench in the whole top level at tt, ss (1.71 V) and ff (1.89 V), each at -40 and 85 C, and the stability testbench with the drawn core, its deck derived as `make drawn` derives it, at tt, ss_cold, ss at 1.71 V and 85 C, and ff_hot. The centre at code 0 at ss, 1.71 V, 85 C (s) and at code 31 at ff, 1.89 V, -40 C (f) bound the tuning range, and a code exists at every corner when s is at least -1% and f at most +1%. The copies and their decks were kept outside the repository.
 
 | Trial | s | f | Op-amp margin, worst | CMFB margin, tt and ff_hot |
 |---|---|---|---|---|
